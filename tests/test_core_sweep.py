@@ -18,6 +18,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 
 import core_waveforms  # noqa: E402
+import tone_points  # noqa: E402
 from npath.measure import band, center, fourier, waveform  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -88,18 +89,6 @@ def offsets_around(point):
     return sorted(100 / count for count in chosen if count >= 1)
 
 
-def crossing(points):
-    """-3 dB offset from (offset, gain re the fLO tone) pairs taken close together."""
-    level = 10 ** (band.DROP_DB / 10)
-    points = sorted(points)
-    for (inner, inner_gain), (outer, outer_gain) in zip(points, points[1:]):
-        inner_power, outer_power = inner_gain**-2, outer_gain**-2
-        if inner_power < level <= outer_power:
-            fraction = (level - inner_power) / (outer_power - inner_power)
-            return math.sqrt(inner**2 + fraction * (outer**2 - inner**2))
-    return None
-
-
 # ----------------------------------------------------------------------
 # The test
 # ----------------------------------------------------------------------
@@ -147,7 +136,8 @@ def test_bench_figures_agree_with_single_tone_sweeps(tmp_path):
         offset = (frequency - center.FLO) / 1e6
         gain = abs(reading(offset_folder / name, frequency, stop - center.SETTLE)) / reference
         points[int(np.sign(offset))].append((abs(offset), gain))
-    upper, lower = crossing(points[1]), crossing(points[-1])
+    upper = tone_points.crossing(points[1], band.DROP_DB)
+    lower = tone_points.crossing(points[-1], band.DROP_DB)
     for name, found, near, side in (("upper", upper, edges.upper, points[1]),
                                     ("lower", lower, edges.lower, points[-1])):
         assert found is not None, (f"no single tone within {SPREAD:.0%} of the bench's {name} point "
