@@ -13,7 +13,6 @@ def main():
         for cell, values in kit.SIZES.items():
             for key, value in values.items():
                 print(f"  {cell:<15} {key:<20} {value}")
-    print("predicted figures: the analysis module is not built yet (signoff/pending)")
 
 
 if __name__ == "__main__":
