@@ -13,7 +13,12 @@ CELLS      := $(PRIMITIVES) $(BLOCKS)
 
 SKY130_GDS := $(CELLS:%=$(SKY130)/%.gds)
 
-.PHONY: all layouts sizing cells unit-tests signoff-sky130 test clean
+# The filter model solves many small matrix exponentials, where threaded
+# BLAS only adds contention.
+export OMP_NUM_THREADS      := 1
+export OPENBLAS_NUM_THREADS := 1
+
+.PHONY: all layouts sizing cells unit-tests signoff-sky130 prediction-sky130 test clean
 
 all: layouts sizing
 
@@ -36,6 +41,7 @@ cells: layouts
 
 sizing:
 	$(PYTHON) -m npath.sizes
+	$(PYTHON) -m npath.sizing --work $(BUILD)/sizing
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
@@ -46,7 +52,10 @@ unit-tests:
 signoff-sky130: layouts
 	signoff run signoff/npath_filter_sky130.toml
 
-test: unit-tests layouts signoff-sky130
+prediction-sky130: signoff-sky130
+	$(PYTHON) -m npath.compare $(BUILD)/signoff/npath_filter_sky130 --kit sky130 --work $(BUILD)/sizing
+
+test: unit-tests layouts signoff-sky130 prediction-sky130
 
 clean:
 	rm -rf $(BUILD)
