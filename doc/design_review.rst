@@ -60,8 +60,12 @@ The findings of the first review are listed in the following table.
      - medium
      - Switches sized for at most 80 ohm at slow, gaps of 20 to 40 ps at tt.
      - The switch is 28.2 um wide (69 ohm extracted at slow), and core_band
-       at slow with a 100 ps gap gave 19.3 dB (section 4). The analysis issue
-       adds the prediction.
+       at slow with a 100 ps gap gave 19.3 dB (section 4). npath.sizing
+       finds the least width from the low-passive crossing with a 100 ps gap
+       and prints every crossing with its rejection margin, and
+       tests/test_sizing.py holds the least width to that floor.
+       tests/test_filter.py compares the model's rejection with an
+       ideal-switch transient.
    * - 5
      - NOR(q0, q1, q2) loads q0 to q2 but not q3, and the gap after q3 reached
        102 ps at the IHP slow corner (4 of 6 mismatch seeds above 100 ps).
@@ -92,15 +96,20 @@ The findings of the first review are listed in the following table.
      - medium
      - Test frequencies up to 0.95 fs/2, and fs/2 compared as a complex gain
        from two runs in quadrature or left out and listed.
-     - Not yet covered (analysis issue, part 4).
+     - tests/test_sfg.py, which compares eq. 9 with an ngspice transient of
+       the worked example at 19 frequencies up to 0.95 fs/2 and at fs/2 as
+       a complex gain from a cosine and a sine run.
    * - 9
      - With 14 pF the bandwidth is 4.2 MHz at slow and 7.3 to 7.5 MHz at fast,
        0.5 MHz from the 8 MHz limit.
      - medium
      - 16 pF per path.
      - mim_array at 16 pF per capacitor, and the core bandwidth rows at tt,
-       slow and fast after extraction. The prediction is not yet covered
-       (analysis issue, part 3).
+       slow and fast after extraction. npath.sizing, which `make` runs,
+       gives a centred value of 16.1 pF and predicts 3.62 MHz at slow and
+       6.72 MHz at fast for the drawn cells (section 4), and tests/test_sizing.py holds
+       the centring. npath.compare sets the prediction beside the measured
+       core rows in every `make test`.
 
 2. Second review of the plan
 ============================
@@ -264,3 +273,16 @@ the corner ranges and the same core rows.
    * - One ngspice run of each bench at tt with 100 fF, alone on the machine
      - core_band 58 s for 1.9 us simulated (30 s/us), core_center 29 s for
        1.0 us (29 s/us), model loading included.
+   * - ``make sizing`` (``python3 -m npath.sizing``), schematic models at
+       vcm, ideal switches with the characterised on-resistance
+     - sky130 as drawn: centred hold capacitance 16.11 pF against 16.00 pF
+       drawn, least switch width 24.58 um (67.0 ohm at slow) against
+       28.20 um drawn, predicted bandwidth 3.619 to 3.764 MHz at slow and
+       6.563 to 6.724 MHz at fast with a 40 ps gap, least rejection
+       17.51 dB at low passives, slow transistors and a 100 ps gap. IHP,
+       chosen: 15.85 pF and 23.94 um (74.7 ohm at slow).
+   * - ``python3 -m npath.compare build/signoff/npath_filter_sky130`` after
+       ``signoff run signoff/npath_filter_sky130.toml``
+     - measured bandwidth 1.1 to 5.5 % below the model (5.5 % at fast with
+       100 fF) and measured loss 0.03 to 0.21 dB above it (0.21 dB at slow
+       unloaded), within the 10 % and 0.5 dB of the comparison.

@@ -16,7 +16,8 @@ Two commands, from the repository root:
 
 `make` writes GDS and netlists into build/. The netlists in cells/ are the
 generator's output, committed so that LVS has a schematic written apart from
-the layout, and `make cells` renews them after a change.
+the layout, and `make cells` renews them after a change. It then prints the
+sizing of section 5 for each kit.
 
 ## 2. Ports
 
@@ -59,11 +60,38 @@ last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending, the list of rows, cells and faults not yet
 built or met, which CI prints at the end of every run.
 
+After the sign-off run, `make test` sets the measured bandwidth and loss of
+the core rows beside the analysis module's prediction at each corner and load
+(`python3 -m npath.compare build/signoff/npath_filter_sky130`), and fails
+where they differ by more than 10 % in bandwidth or 0.5 dB in loss.
+
 signoff/crossings_sky130.toml holds the crossings of the corner ranges for
 switch_core, with the same core rows. It is run outside CI with
 `signoff sim signoff/crossings_sky130.toml core_center core_band --corner ...`.
 
-## 5. Layout
+## 5. Sizing
+
+The analysis module predicts the bench figures from the kits' own models.
+npath.sfg is the signal flow graph of one switch-resistor-capacitor path
+(The FET-R-C circuit: a signal flow graph analysis, section 3), and
+npath.filter solves the periodic steady state of the 4-path circuit with ideal
+switches in series with their on-resistance. npath.sizing characterises the
+source resistor, the hold capacitor and the switch at every corner and
+crossing with ngspice, and prints the predicted bandwidth, loss and rejection
+with their margins.
+
+The sizing rules are given in the following table.
+
+| quantity         | rule                                                                  |
+|------------------|-----------------------------------------------------------------------|
+| hold capacitor   | slow and fast bandwidths evenly placed in 3 to 8 MHz on a log scale    |
+| switch width     | rejection at least 17 dB at low passives, slow transistors, 100 ps gap |
+
+The 2 dB held above the 15 dB row covers what the model leaves out, the
+driver edges and the wiring resistance. On IHP no cell is drawn yet, so the
+printed sizes are the chosen ones.
+
+## 6. Layout
 
 | path       | content                                               |
 |------------|-------------------------------------------------------|
