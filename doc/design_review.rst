@@ -61,8 +61,9 @@ The findings of the first review are listed in the following table.
      - Switches sized for at most 80 ohm at slow, gaps of 20 to 40 ps at tt.
      - The switch is 28.2 um wide (69 ohm extracted at slow), and core_band
        at slow with a 100 ps gap gave 19.3 dB (section 4). npath.sizing
-       finds the least width from the low-passive crossing with a 100 ps gap
-       and prints every crossing with its rejection margin, and
+       finds the least width from the worst rejection over every corner and
+       crossing with a 100 ps gap, which is the low-passive crossing, and
+       prints each with its rejection margin, and
        tests/test_sizing.py holds the least width to that floor.
        tests/test_filter.py compares the model's rejection with an
        ideal-switch transient.

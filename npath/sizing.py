@@ -334,16 +334,16 @@ def centred_capacitance(table, design):
 
 
 def least_width(table, design):
-    """Narrowest switch whose worst crossing keeps the rejection margin."""
+    """Narrowest switch that keeps the rejection margin at every corner and crossing."""
     floor = REJECTION_MIN + REJECTION_MARGIN
 
-    def rejection(trial, load):
-        values = values_at(table, trial, "passives_low_slow_mos", load)
+    def rejection(trial, name, load):
+        values = values_at(table, trial, name, load)
         return model.rejection_db(values.rs, values.ron, values.c, gap=WORST_GAP, cp=values.cp)
 
     def excess(width):
         trial = replace(design, width=width)
-        return min(rejection(trial, load) for load in LOADS) - floor
+        return min(rejection(trial, name, load) for name in table for load in LOADS) - floor
 
     return brentq(excess, 2.0, 400.0, xtol=1e-6, rtol=1e-9)
 

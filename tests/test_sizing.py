@@ -284,10 +284,11 @@ def bandwidth(table, design, name, load):
 
 def worst_rejection(table, design):
     found = []
-    for load in LOADS:
-        values = sizing.values_at(table, design, "passives_low_slow_mos", load)
-        found.append(model.rejection_db(values.rs, values.ron, values.c, gap=WORST_GAP,
-                                        cp=values.cp))
+    for name in table:
+        for load in LOADS:
+            values = sizing.values_at(table, design, name, load)
+            found.append(model.rejection_db(values.rs, values.ron, values.c, gap=WORST_GAP,
+                                            cp=values.cp))
     return min(found)
 
 

@@ -85,7 +85,7 @@ The sizing rules are given in the following table.
 | quantity         | rule                                                                  |
 |------------------|-----------------------------------------------------------------------|
 | hold capacitor   | slow and fast bandwidths evenly placed in 3 to 8 MHz on a log scale    |
-| switch width     | rejection at least 17 dB at low passives, slow transistors, 100 ps gap |
+| switch width     | rejection at least 17 dB at every corner and crossing with a 100 ps gap |
 
 The 2 dB held above the 15 dB row covers what the model leaves out, the
 driver edges and the wiring resistance. On IHP no cell is drawn yet, so the
