@@ -7,7 +7,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,6 +17,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 
 import core_waveforms  # noqa: E402
+import ngspice_run  # noqa: E402
 import tone_points  # noqa: E402
 from npath.measure import band, center, fourier, waveform  # noqa: E402
 
@@ -34,14 +34,8 @@ PROCESSES      = 2
 
 
 def simulate(deck, folder):
-    """Run one ngspice deck in its own folder; fail with the log on any error."""
     folder.mkdir(parents=True, exist_ok=True)
-    process = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                             text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = process.stdout + process.stderr
-    (folder / "ngspice.log").write_text(log)
-    if process.returncode != 0 or re.search(r"timestep too small|^error", log, re.I | re.M):
-        pytest.fail(f"ngspice failed on {deck.name} in {folder}:\n{log[-2000:]}")
+    ngspice_run.run(deck, folder)
     return folder
 
 

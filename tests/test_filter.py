@@ -5,10 +5,7 @@
 
 import cmath
 import math
-import os
-import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -19,6 +16,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 
+import ngspice_run  # noqa: E402
 import tone_points  # noqa: E402
 from npath import filter as model  # noqa: E402
 from npath.measure import MeasureError, fourier, waveform  # noqa: E402
@@ -55,7 +53,6 @@ WINDOW    = 100e-9      # runs of the fLO tone
 SHIFT     = 100e-9      # earlier window of the settling check
 PROCESSES = 2
 
-ERRORS = re.compile(r"timestep too small|singular matrix|^\s*error", re.I | re.M)
 
 # ----------------------------------------------------------------------
 # Tolerances
@@ -145,12 +142,7 @@ def simulate(run, folder):
     """Run one deck in its own folder; fail with the log on any error."""
     folder.mkdir(parents=True)
     deck(folder / "run.sp", run)
-    process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                             text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = process.stdout + process.stderr
-    (folder / "ngspice.log").write_text(log)
-    if process.returncode != 0 or ERRORS.search(log):
-        pytest.fail(f"ngspice failed on {run.name} in {folder}:\n{log[-2000:]}")
+    ngspice_run.run("run.sp", folder)
     try:
         wave = waveform.read(folder / "run.txt")
     except MeasureError as error:

@@ -4,16 +4,17 @@
 # ----------------------------------------------------------------------
 
 import math
-import os
-import re
-import shutil
-import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from npath import sfg
-from npath.measure import MeasureError, fourier, waveform
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+
+import ngspice_run  # noqa: E402
+from npath import sfg  # noqa: E402
+from npath.measure import MeasureError, fourier, waveform  # noqa: E402
 
 # Worked example of The FET-R-C circuit: a signal flow graph analysis, section 4
 R  = 1250.0
@@ -143,18 +144,6 @@ def test_mode_on_either_side_of_the_boundary():
 # ----------------------------------------------------------------------
 # ngspice path
 # ----------------------------------------------------------------------
-def simulate(deck, folder):
-    """Run one ngspice deck in its own folder; fail with the log on any error."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("the path comparison needs ngspice on PATH")
-    process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                             text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = process.stdout + process.stderr
-    (folder / "ngspice.log").write_text(log)
-    if process.returncode != 0 or re.search(r"timestep too small|^error", log, re.I | re.M):
-        pytest.fail(f"ngspice failed on {deck.name} in {folder}:\n{log[-2000:]}")
-
-
 def path_deck(folder, tau, step, runs):
     """One deck for one tau, a transient per run of (file, frequency, phase in degrees, stop).
 
@@ -229,7 +218,7 @@ def measure(folder, tau, step=STEP):
     stop = (count + 1) / FS
     runs = [(f"line_{line}.txt", line * FS / RECORD, 90.0, stop) for line in LINES]
     runs += [("nyquist_cos.txt", FS / 2, 90.0, stop), ("nyquist_sin.txt", FS / 2, 0.0, stop)]
-    simulate(path_deck(folder, tau, step, runs), folder)
+    ngspice_run.run(path_deck(folder, tau, step, runs).name, folder)
 
     frequencies = np.array([line * FS / RECORD for line in LINES])
     gains = []

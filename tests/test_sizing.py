@@ -8,7 +8,7 @@ import io
 import os
 import re
 import shutil
-import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -16,8 +16,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from npath import filter as model
-from npath import kits, sizing
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+
+import ngspice_run  # noqa: E402
+from npath import filter as model  # noqa: E402
+from npath import kits, sizing  # noqa: E402
 
 ROOT      = Path(__file__).resolve().parents[1]
 CELLS     = ROOT / "cells" / "sky130"
@@ -240,12 +243,7 @@ def swept_ron(condition, folder):
              ".end"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "ron.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "ron.sp"], cwd=folder, capture_output=True, text=True,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = run.stdout + run.stderr
-    (folder / "ron.log").write_text(log)
-    if run.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        pytest.fail(f"ngspice failed on the sweep in {folder}:\n{log[-2000:]}")
+    ngspice_run.run("ron.sp", folder, log="ron.log")
     sweep = np.loadtxt(folder / "sweep.txt", ndmin=2)
     assert sweep.shape == (21, 2), sweep.shape
     slope = np.polyfit(sweep[:, 0], -sweep[:, 1], 1)[0]
