@@ -12,7 +12,9 @@ PRIMITIVES := switch guard_ring mim_array poly_resistor driver_chain mos_decap s
 BLOCKS     := switch_core phase_generator
 CELLS      := $(PRIMITIVES) $(BLOCKS)
 
-SKY130_GDS := $(CELLS:%=$(SKY130)/%.gds)
+# The top is drawn on sky130 only so far
+SKY130_CELLS := $(CELLS) npath_filter
+SKY130_GDS   := $(SKY130_CELLS:%=$(SKY130)/%.gds)
 
 # The phase generator is not drawn on IHP yet. supply_split is a study
 # cell of the substrate split and stays out of the merged library.
@@ -46,6 +48,10 @@ $(SKY130)/%.gds: npath/layout/%.py npath/layout/draw.py npath/kits/sky130.py npa
 
 $(SKY130)/switch_core.gds: $(SKY130)/switch.gds $(SKY130)/guard_ring.gds \
                           $(SKY130)/mim_array.gds $(SKY130)/poly_resistor.gds
+
+$(SKY130)/npath_filter.gds: $(SKY130)/switch_core.gds $(SKY130)/driver_chain.gds \
+                           $(SKY130)/mos_decap.gds $(SKY130)/shielded_route.gds \
+                           $(SKY130)/phase_generator.gds npath/layout/phase_generator.py
 
 $(IHP)/%.gds: npath/layout/%.py npath/layout/draw.py npath/kits/ihp_sg13g2.py npath/netlist.py
 	$(PYTHON) -m npath.layout.$* --kit ihp --out $(IHP)
@@ -88,7 +94,7 @@ $(MAGIC)/switch_core.gds: $(MAGIC)/switch.gds $(MAGIC)/guard_ring.gds \
 
 # Copy the generated netlists over the committed ones after a change.
 cells: layouts
-	cp $(CELLS:%=$(SKY130)/%.spice) cells/sky130/
+	cp $(SKY130_CELLS:%=$(SKY130)/%.spice) cells/sky130/
 	mkdir -p cells/ihp
 	cp $(IHP_CELLS:%=$(IHP)/%.spice) $(IHP_STUDY:.gds=.spice) cells/ihp/
 

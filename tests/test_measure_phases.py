@@ -330,9 +330,15 @@ def test_pulse_just_past_ninety_percent_reads(tmp_path):
 # ----------------------------------------------------------------------
 # Post script and its inputs
 # ----------------------------------------------------------------------
-def test_post_script_prints_four_figures(tmp_path):
-    write_run(tmp_path / phases.FILE, train((30, 45, 38, -5)))
-    code, output, errors, figures = core_waveforms.run_post("pg_phases.py", tmp_path)
+# Post script and the file its deck writes, for the phase generator's
+# bench and for the top's
+POSTS = [("pg_phases.py", phases.FILE), ("phases.py", "phases.txt")]
+
+
+@pytest.mark.parametrize("script, name", POSTS)
+def test_post_script_prints_four_figures(tmp_path, script, name):
+    write_run(tmp_path / name, train((30, 45, 38, -5)))
+    code, output, errors, figures = core_waveforms.run_post(script, tmp_path)
     assert code == 0, errors
     assert set(figures) == {"gap_min_ps", "gap_max_ps", "power_mw", "rise_max_ps"}
     assert figures["rise_max_ps"] == pytest.approx(0.8 * EDGE * 1e12, abs=1e-3)
@@ -343,8 +349,9 @@ def test_post_script_prints_four_figures(tmp_path):
 
 @pytest.mark.parametrize("how", ["missing", "empty", "garbled", "nan", "cut_line",
                                  "cut_rows", "time_columns"])
-def test_spoiled_file_fails_without_figures(tmp_path, how):
-    path = write_run(tmp_path / phases.FILE, train())
+@pytest.mark.parametrize("script, name", POSTS)
+def test_spoiled_file_fails_without_figures(tmp_path, how, script, name):
+    path = write_run(tmp_path / name, train())
     lines = path.read_text().splitlines(keepends=True)
     if how in ("missing", "empty", "garbled", "nan"):
         core_waveforms.spoil(path, how, column=5)
@@ -357,7 +364,7 @@ def test_spoiled_file_fails_without_figures(tmp_path, how):
         fields[6] = "1.0e-09"
         lines[100] = " ".join(fields) + "\n"
         path.write_text("".join(lines))
-    code, output, errors, figures = core_waveforms.run_post("pg_phases.py", tmp_path)
+    code, output, errors, figures = core_waveforms.run_post(script, tmp_path)
     assert code != 0
     assert errors.startswith("error:")
     assert figures == {}
@@ -367,8 +374,21 @@ def test_spoiled_file_fails_without_figures(tmp_path, how):
     assert message in errors
 
 
-def test_deck_carries_the_plan():
-    deck = (ROOT / "benches" / "pg_phases.sp").read_text()
+def test_post_script_of_the_top_ignores_the_generator_file(tmp_path):
+    write_run(tmp_path / phases.FILE, train())
+    code, _, errors, figures = core_waveforms.run_post("phases.py", tmp_path)
+    assert code != 0 and "cannot be read" in errors
+    assert figures == {}
+
+
+# Deck, the file it writes and the nets it probes
+DECKS = [("pg_phases.sp", phases.FILE, ("vddd", "lo0", "lo1", "lo2", "lo3")),
+         ("phases.sp", "phases.txt", ("vddd", "xdut.lo0", "xdut.lo1", "xdut.lo2", "xdut.lo3"))]
+
+
+@pytest.mark.parametrize("deck_name, name, nets", DECKS)
+def test_deck_carries_the_plan(deck_name, name, nets):
+    deck = re.sub(r"[ \t]+", " ", (ROOT / "benches" / deck_name).read_text())
     assert not deck.startswith(("*", "."))
     runs = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", deck, re.MULTILINE)
     assert runs == [("5p", "45n", "5p")]
@@ -378,5 +398,15 @@ def test_deck_carries_the_plan():
     assert CLOCK == pytest.approx(2.5e-9)
     assert re.search(r"^vsupply vddd 0 pwl\(0 0 1n \{vdd\}\)$", deck, re.MULTILINE)
     assert re.search(r"^let supply = -i\(vsupply\)$", deck, re.MULTILINE)
-    vectors = " ".join(f"v({name})" if name != "supply" else name for name in phases.VECTORS)
-    assert re.search(rf"^wrdata {re.escape(phases.FILE)} {re.escape(vectors)}$", deck, re.MULTILINE)
+    assert len(nets) + 1 == len(phases.VECTORS)
+    vectors = " ".join(f"v({net})" for net in nets) + " supply"
+    assert re.search(rf"^wrdata {re.escape(name)} {re.escape(vectors)}$", deck, re.MULTILINE)
+
+
+def test_top_deck_drives_only_the_ports_of_the_plan():
+    deck = re.sub(r"[ \t]+", " ", (ROOT / "benches" / "phases.sp").read_text())
+    assert re.findall(r"^x\S+ .*$", deck, re.MULTILINE) == \
+        ["xdut rfin rfout clk4x vddd 0 0 npath_filter"]
+    sources = re.findall(r"^(v\S+) (\S+) (\S+) ", deck, re.MULTILINE)
+    assert sorted(node for _, node, _ in sources) == ["clk4x", "rfin", "vddd"]
+    assert re.search(r"^vinput rfin 0 dc \{vcm\}$", deck, re.MULTILINE)

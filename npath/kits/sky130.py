@@ -312,4 +312,18 @@ SIZES = {
                         "port_length":      0.5,
                         "feed_offset":      0.6,     # f1 riser beside the upper flop's D
                         "length_tolerance": 0.02},   # q and ph routes of the four paths
+    "npath_filter":  {"overlap":        0.3,     # wire into a block's pin, um
+                      "bus":            1.0,     # vddd and vssd on met3
+                      "bus_inset":      1.0,     # vddd bus above the driver rails' ends
+                      "bus_space":      1.0,
+                      "decap_gap":      3.0,     # decap east of the last driver
+                      "tracks":         4,       # phase channel, one met3 track a phase
+                      "track_pitch":    0.63,
+                      "channel_margin": 0.8,     # outer track centre to the pins
+                      "spine":          1.0,     # met2 supply spines west of the drivers
+                      "spine_gap":      1.0,
+                      "port_length":    2.0,
+                      "clock_gap":      1.0,     # clk4x pin to the clock route
+                      "tie":            0.5,     # clock shield strap to the vssd bus on met4
+                      "marker_margin":  1.0},    # 81/53 beyond the digital blocks
 }

@@ -96,8 +96,8 @@ def read(path):
     return Run(str(path), time, vectors["vddd"], lo, vectors["supply"])
 
 
-def read_run(folder=None):
-    return read(os.path.join(folder or waveform.run_folder(), FILE))
+def read_run(folder=None, name=FILE):
+    return read(os.path.join(folder or waveform.run_folder(), name))
 
 
 # ----------------------------------------------------------------------
@@ -318,10 +318,10 @@ def report(result):
     return lines
 
 
-def main(argv=None):
+def main(argv=None, name=FILE):
     folder = argv[0] if argv else None
     try:
-        result = figures(read_run(folder))
+        result = figures(read_run(folder, name))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

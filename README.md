@@ -34,6 +34,12 @@ next adds loss (about 0.34 dB at 100 fF and 1.7 dB at 0.5 pF at the slow corner)
 | vssd   | ground    | phase generator and driver ground                     |
 | vssa   | ground    | signal ground, hold capacitors and guard ring         |
 
+The ports are labelled on metal in the top cell npath_filter: rfin and vssa
+on met1 and rfout on met3 where they leave switch_core, clk4x on met2 at the
+east end of the clock route, and vddd and vssd on met3 at the east ends of
+the supply buses. The gate nets lo0 to lo3 carry labels on their met2 pins
+at the core's edge, so a bench can probe them as xdut.lo0 to xdut.lo3.
+
 The central cell switch_core has the ports rfin, rfout, lo0 to lo3 (the four
 switch gates) and vssa.
 
@@ -70,11 +76,12 @@ the core rows beside the analysis module's prediction at each corner and load
 for build/signoff/npath_filter_ihp with `--kit ihp-sg13g2`), and fails where
 they differ by more than 10 % in bandwidth or 0.5 dB in loss.
 
-The phases bench pg_phases runs the extracted phase generator from power-up
-with its four drivers, LO routes and switches, and its rows hold the gaps
-between successive phases at the switch gates within 0 to 100 ps (also over 20
-mismatch samples at fast and at slow), the 10 to 90 % rise at the gates within
-150 ps and the power from vddd within 2 mW.
+The phases bench runs the extracted top cell from power-up, and its rows
+hold the gaps between successive phases at the switch gates within 0 to
+100 ps (also over 20 mismatch samples at fast and at slow), the 10 to 90 %
+rise at the gates within 150 ps and the power from vddd within 2 mW. The
+bench pg_phases, which runs the phase generator with its drivers, routes and
+switches outside the top, is kept for the crossings and the tests.
 
 signoff/crossings_sky130.toml and signoff/crossings_ihp.toml hold the
 crossings of the corner ranges for switch_core, with the same core rows. They
@@ -152,7 +159,57 @@ phase generator, drivers and switches to the edge list of the model, in order
 and in clock cycle, for every edge of lo0 to lo3 over 16 clock cycles, at tt,
 slow and fast (tests/test_edges.py).
 
-## 7. IHP SG13G2
+## 7. Top cell
+
+npath_filter is drawn on sky130 by npath/layout/npath_filter.py from the
+GDS of its blocks, and the same generator writes cells/sky130/npath_filter.spice.
+switch_core takes the centre and the north of the cell, with the MIM array
+above the switches and the gate pins leaving the guard ring to the south.
+Below each gate pin a 40 um shielded_route runs south to its driver_chain,
+so the four LO routes are the same cell and the same length. The drivers
+are turned 90 degrees with their outputs north, all four in one
+orientation, at the 10 um pitch of the switches. The phase generator sits
+below the drivers, mirrored so that its clk4x pin faces east, and the clock
+arrives on a fifth shielded_route from a clk4x port 40 um east of it.
+mos_decap stands east of the drivers. The phase generator and the decap are
+therefore the blocks farthest from rfin and rfout.
+
+The blocks are placed as given in the following table. The coordinates are
+those of the drawn cell, in um, with switch_core at the origin.
+
+| block           | lower left                         | size (um)      | orientation       |
+|-----------------|------------------------------------|----------------|-------------------|
+| switch_core     | (0, -23.81)                        | 223.4 x 411.4  | as drawn          |
+| shielded_route  | (97.26, -64.18), then every 10 um  | 1.6 x 41.3     | turned 90 degrees |
+| driver_chain    | (92.89, -69.45), then every 10 um  | 8.8 x 6.2      | turned 90 degrees |
+| phase_generator | (96.56, -84.81)                    | 35.8 x 11.9    | mirrored in x     |
+| mos_decap       | (134.67, -75.14)                   | 10.2 x 23.8    | as drawn          |
+| clock route     | (132.69, -78.26)                   | 41.3 x 1.6     | as drawn          |
+
+The cell is 223.4 by 473.4 um, and the MIM array alone takes 86,600 um2 of it.
+
+The four phases cross from the generator's north edge to the driver inputs
+in a channel of four met3 tracks with met2 risers. The two phases with the
+shorter run carry a stub on their track, so every phase wire is the same
+length. vddd and vssd run as two met3 buses across the drivers and the
+decap, vddd below vssd, and reach the generator's rails through two met2
+spines west of the drivers. The LO route shields join the vssd bus at their
+driver end, and the clock route shields join it on met4.
+
+vddd and vssd never touch vssa in metal. Layer 81/53 covers the drivers, the
+phase generator, the decap and the supply spines, which are the only parts
+that tap vssd, and stops 26 um short of the core, so Magic extracts their
+substrate as vssd and the guard ring's as vssa. The sign-off command's manual
+asks for capacitance-only extraction of such a cell, so the top is extracted
+with capacitance only. The resistance of the signal path is carried by the
+core rows on the RC-extracted switch_core.
+
+The phases bench runs the extracted top from power-up with rfin held at vcm.
+Its rows hold the gaps at the switch gates within 0 to 100 ps at tt, slow
+and fast, and over 20 mismatch samples at fast and at slow, the power from
+vddd within 2 mW and the rise at the gates within 150 ps.
+
+## 8. IHP SG13G2
 
 The IHP cells are drawn by the same generators as the sky130 ones, from
 npath/kits/ihp_sg13g2.py. The table keeps IHP's own layer and rule names
@@ -185,7 +242,7 @@ Metal1 to Metal5 and TopMetal2, and fails on a violation or on a file it
 cannot read. The kit's deck flags an N+ shape for LU.b only where the whole
 shape lies beyond 20 um, which is why the measurement is kept.
 
-## 8. Magic fallback
+## 9. Magic fallback
 
 Each sky130 primitive, and switch_core from them, is also drawn by a Magic
 Tcl script in magic/, so the library can be rebuilt where Magic is the only
@@ -207,7 +264,7 @@ Magic's full rules), lvs and pex, and runs the core rows at tt on the Magic
 switch_core with its RC extraction. The corners are run on the klayout.db
 cells.
 
-## 9. Layout
+## 10. Layout
 
 The repository is laid out as follows.
 
