@@ -88,8 +88,13 @@ The findings of the first review are listed in the following table.
        phases cut to about 40 ns, Monte Carlo on the gap rows only.
      - Core bench rates in section 4. The whole CI run on a clean clone,
        held to 2 cores by taskset, took 35 min 48 s at 0dee6a8 with all
-       three configurations. The top-cell benches, Monte Carlo and faults are
-       not built yet and are not in that time.
+       three configurations. The extracted sky130 top, alone on one core,
+       runs at 471 s per simulated microsecond at a 5 ps step, 148 s at
+       20 ps and 85 s at 50 ps, and a 101 MHz tone's swing at rfout reads
+       31.877, 31.732 and 31.843 mV at the three steps (section 4). The
+       phases bench on the top (43 runs of 45 ns) is in the CI time of
+       section 7. The center, band, ripple and quiet benches on the top and
+       the faults are not built yet and are not in that time.
    * - 7
      - At a 100 ps maximum step the gap read 62 ps instead of 38 ps.
      - medium
@@ -252,8 +257,8 @@ are listed in the following table.
 4. Recorded runs
 ================
 
-The figures of sections 1, 2, 3, 5 and 6 come from the runs below, made outside
-CI. The core runs use the RC-extracted switch_core with the benches
+The figures of sections 1, 2, 3, 5, 6 and 7 come from the runs below, made
+outside CI unless a run says otherwise. The core runs use the RC-extracted switch_core with the benches
 core_center and core_band, and the phases runs use the extracted phase
 generator, drivers and routes with the bench pg_phases. The crossing runs use
 signoff/crossings_sky130.toml, which holds the crossings of the corner ranges
@@ -391,6 +396,48 @@ with the core rows and the phases rows.
        996.5 ohm at tt (1003.1 ohm extracted), 1103.6 ohm at slow and
        900.3 ohm at fast. Each capacitor 16.00 pF at tt (hand figure
        16.00 pF), 16.13 to 16.14 pF extracted.
+   * - ``signoff run signoff/npath_filter_sky130.toml`` with the top
+       npath_filter drawn and the bench phases on it, before the rows
+       pg_gap_min and pg_gap_max went back in
+     - drc, lvs (392 devices and 6 ports) and pex pass on npath_filter,
+       area 105,769 um2. gap_min 24.10 ps (fast), gap_max 50.37 ps (slow),
+       gap_min_mismatch 13.78 ps (fast, sample 10), gap_min_mismatch_slow
+       14.04 ps (slow, sample 11), gap_max_mismatch 66.41 ps (slow,
+       sample 10), power 0.465 mW (fast), rise_max 85.0 ps (slow). The 43
+       phases runs (3 corners and 20 samples each at fast and slow) took
+       235 s of the whole 3 min 56 s on 8 cores.
+   * - ``signoff sim signoff/npath_filter_sky130.toml phases --corner tt``
+     - gaps 34.07, 36.96, 31.43 and 32.00 ps (lo0 to lo1, lo1 to lo2, lo2 to
+       lo3, lo3 to lo0, means over three LO periods), rise at the gates
+       65.1 to 66.6 ps, power 0.385 mW. One run of the 45 ns deck took
+       about 25 s with eight at once on 8 cores.
+   * - ``signoff sim signoff/crossings_sky130.toml phases`` at the twelve
+       crossings with ``--samples 0``, then ``--corner
+       fs_high_supply_hot,slow_cold --samples 20``, on the extracted top
+     - without mismatch every gap within 12.7 ps (fs, 1.98 V, 125 C) and
+       82.4 ps (ss, 1.62 V, -40 C), rise at most 97.2 ps (sf, 1.62 V,
+       -40 C), power at most 0.495 mW. Over 20 samples the least gap at fs,
+       1.98 V and 125 C is 2.95 ps and the greatest at ss, 1.62 V and
+       -40 C is 102.4 ps (sample 15).
+   * - ``signoff sim signoff/crossings_sky130.toml pg_phases --corner
+       tt,slow``, and the same on a copy of that configuration with
+       switch, driver_chain and mos_decap extracted with capacitance only
+       (with ``--corner tt,slow,fs_high_supply_hot``)
+     - RC-extracted: gaps 27.9 to 33.4 ps at tt and 35.4 to 43.2 ps at
+       slow, rise 79.7 and 95.9 ps. Capacitance only: 30.0 to 35.6 ps at
+       tt, 39.0 to 46.8 ps at slow and 9.4 to 13.9 ps at fs, 1.98 V and
+       125 C (4.7 to 9.4 ps RC-extracted, section 4 above), rise 62.0 and
+       78.0 ps. With the switch alone taken to capacitance only, the gaps
+       moved by 0.3 ps at most and the rise by 3 ps.
+   * - ``taskset -c 7 signoff sim signoff/studies_sky130.toml tone
+       --corner tt --samples 0 --at step=5p`` (and 20p, 50p), one run at a
+       time, 200 ns of the extracted top with 50 mV at 101 MHz and 100 fF
+       on rfout
+     - ngspice's analysis time 94.3 s at 5 ps, 29.5 s at 20 ps and 17.0 s
+       at 50 ps, so 471, 148 and 85 s per simulated microsecond. The
+       101 MHz component at rfout over the last ten periods of the tone
+       reads 31.877, 31.732 and 31.843 mV.
+
 
 5. Review of the phase generator
 ================================
@@ -563,3 +610,71 @@ table.
      - tests/test_ihp_rules.py (two wide lines, at the limit and one grid
        step past it, for every rule). The test fails on the first version.
 
+
+7. Top cell on sky130
+=====================
+
+The top npath_filter was drawn on sky130 from switch_core, four drivers, the
+phase generator, the decap and five shielded routes, with layer 81/53 over
+the blocks that tap vssd, and the gap and power rows moved onto it. The
+faults found while it was drawn and signed off are listed in the following
+table. The runs behind the figures are named in section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The decap's vddd strap starts at its first vddd rail, 5.9 um above
+       the cell's bottom edge. With the decap's bottom level with the
+       drivers', the vddd bus crossed the decap below that strap, and lvs
+       found the decap's whole vddd as a net of its own
+       (well@(134.67,-63.765)), so the decap hung on no supply.
+     - high
+     - The decap is placed from its two straps so that both buses cross
+       both of them, and the generator refuses a decap whose straps cannot
+       reach both buses.
+     - signoff lvs on npath_filter (392 devices, 6 ports),
+       tests/test_npath_filter.py (strap search, and a decap without rail
+       vias refused).
+   * - 31
+     - The top is extracted with capacitance only, which leaves out the
+       wiring resistance of the drivers and the switch gates. The gaps read
+       2.1 ps wider at tt and 4.7 ps wider at fs, 1.98 V and 125 C than
+       with RC-extracted drivers and switches, and the rise 18 ps faster.
+       At that crossing the top reads 2.95 ps over 20 samples where the
+       RC-extracted blocks read -1.7 ps.
+     - medium
+     - The rows pg_gap_min and pg_gap_max stay in CI on the phase generator
+       with RC-extracted drivers, routes and switches at tt, slow and
+       fast. The crossing stays open with both figures, and the RC
+       extraction of the top stands as a 'tool:' row.
+     - pg_gap_min and pg_gap_max, crossings:sky130:skewed_sf_fs_gaps,
+       rc_extraction:sky130:npath_filter.
+   * - 32
+     - The four gaps at tt on the top are 34.1, 37.0, 31.4 and 32.0 ps, a
+       spread of 5.7 ps against the 5 ps that the plan gives, and 5.5 ps
+       on the phase generator with its drivers before the top was drawn.
+       Unequal phases put an H1 term into the loss at fLO.
+     - low
+     - None in this work. The spread comes with the phase generator, and
+       the phase channel of the top carries four wires of equal length.
+     - Not yet covered: the worst-phase loss on the top with its own
+       phases (npath_filter_sky130:spec:loss).
+   * - 33
+     - The shields stop where the route cells end. Each LO net runs bare
+       on met2 for 5.4 um inside switch_core, from the end of its shields
+       through the guard ring to the switch gates, and the clock net for
+       1.0 um from the generator's clk4x pin to the clock route. A check
+       that follows the net from driver to gate finds these lengths
+       unshielded.
+     - low
+     - None in the layout. The shields cover the 40 um of every route
+       cell, and the layout check of the shields will state which lengths
+       it holds.
+     - Not yet covered (layout_check:sky130:clock_shield).

@@ -317,8 +317,7 @@ SIZES = {
                       "bus_inset":      1.0,     # vddd bus above the driver rails' ends
                       "bus_space":      1.0,
                       "decap_gap":      3.0,     # decap east of the last driver
-                      "tracks":         4,       # phase channel, one met3 track a phase
-                      "track_pitch":    0.63,
+                      "track_pitch":    0.63,    # phase channel, one met3 track a phase
                       "channel_margin": 0.8,     # outer track centre to the pins
                       "spine":          1.0,     # met2 supply spines west of the drivers
                       "spine_gap":      1.0,

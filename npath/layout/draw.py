@@ -291,3 +291,16 @@ def command_line(cell, draw_cell, description, argv=None):
     drawing, subcircuit = draw_cell(args.kit)
     drawing.write(os.path.join(out, f"{cell}.gds"))
     netlist.write(os.path.join(out, f"{cell}.spice"), subcircuit, f"npath.layout.{cell}")
+
+
+def block_command_line(cell, draw_block, description, argv=None):
+    """Write a block's GDS and netlist, placing the GDS already in the output folder."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--kit", default="sky130", choices=sorted(kits.KITS))
+    parser.add_argument("--out")
+    args = parser.parse_args(argv)
+    out = args.out or os.path.join("build", args.kit)
+
+    drawing, subcircuit = draw_block(args.kit, out)
+    drawing.write(os.path.join(out, f"{cell}.gds"))
+    netlist.write(os.path.join(out, f"{cell}.spice"), subcircuit, f"npath.layout.{cell}")

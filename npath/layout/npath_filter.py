@@ -3,7 +3,6 @@
 # Top cell: core, drivers, phase generator, decap, routes
 # ----------------------------------------------------------------------
 
-import argparse
 import os
 
 import klayout.db as db
@@ -15,6 +14,7 @@ from npath.layout import (driver_chain, mos_decap, phase_generator, shielded_rou
                           switch_core)
 from npath.layout.draw import Drawing
 from npath.layout.phase_generator import MET2_WIDTH, MET3_WIDTH, VIA2_LAND
+from npath.layout.switch_core import port
 
 NAME   = "npath_filter"
 PORTS  = ["rfin", "rfout", "clk4x", "vddd", "vssd", "vssa"]
@@ -24,13 +24,6 @@ BLOCKS = ["switch_core", "driver_chain", "mos_decap", "shielded_route", "phase_g
 # Rotations of the placed blocks
 DRIVER_ROTATION = 90     # output north, input south
 LO_ROTATION     = 90     # signal pin south, at the driver
-
-
-def port(found, cell, net, metal=None):
-    boxes = [box for layer, box in found.get(net, []) if metal in (None, layer)]
-    if not boxes:
-        raise KeyError(f"{cell} has no port {net}" + (f" on {metal}" if metal else ""))
-    return max(boxes, key=lambda box: box.area())
 
 
 def ports(found, cell, net, metal):
@@ -106,7 +99,6 @@ def draw(kit, folder):
     drawing = Drawing(kit, NAME)
     layout = drawing.layout
     snap = drawing.snap
-    rule = drawing.rule
 
     cells = {name: drawing_tools.read_cell(layout, os.path.join(folder, f"{name}.gds"), name)
              for name in BLOCKS}
@@ -123,7 +115,6 @@ def draw(kit, folder):
     gates = [core.port(f"lo{path}", "met2") for path in range(PATHS)]
 
     # LO routes north from the drivers, the signal ending on each gate port
-    route_cell = cells["shielded_route"]
     route_length = kit.SIZES["shielded_route"]["length"]
     route_turn = rotation(LO_ROTATION)
     routes = []
@@ -140,7 +131,6 @@ def draw(kit, folder):
         x = snap(centre_x(gate) - centre_x(output))
         y = snap(start + overlap - output.top)
         drivers.append(place("driver_chain", moved(driver_turn, x, y)))
-    driver_bottom = min(driver.box.bottom for driver in drivers)
     driver_west = min(driver.box.left for driver in drivers)
     driver_east = max(driver.box.right for driver in drivers)
 
@@ -169,8 +159,7 @@ def draw(kit, folder):
     phase_found = found["phase_generator"]
     phase_ports = [port(phase_found, "phase_generator", f"phb{path}", "met2").transformed(phase_turn)
                    for path in range(PATHS)]
-    tracks = sizes["tracks"]
-    channel = 2 * sizes["channel_margin"] + (tracks - 1) * sizes["track_pitch"]
+    channel = 2 * sizes["channel_margin"] + (PATHS - 1) * sizes["track_pitch"]
     phase_top = max(box.top for box in phase_ports)
     phase_x = snap(sum(centre_x(box) for box in inputs) / PATHS
                    - sum(centre_x(box) for box in phase_ports) / PATHS)
@@ -244,8 +233,9 @@ def draw(kit, folder):
     half = MET2_WIDTH / 2
     drawing.box("met2", clock_pin.left, clock_y - half, clock_x + overlap, clock_y + half)
     clock_end = snap(clock_x + route_length)
-    drawing.pin("met2", "clk4x", clock_end - shielded_route.PIN_LENGTH, clock_y - 0.15,
-                clock_end, clock_y + 0.15)
+    signal = kit.SIZES["shielded_route"]["width"] / 2
+    drawing.pin("met2", "clk4x", clock_end - shielded_route.PIN_LENGTH, clock_y - signal,
+                clock_end, clock_y + signal)
 
     # Clock shields: the west strap up to the vssd bus on met4
     strap = min(clock.ports("shield", "met3"), key=lambda box: box.left)
@@ -311,15 +301,7 @@ def mos_decap_straps(cell, found, kit):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Assemble the filter's top cell from its blocks")
-    parser.add_argument("--kit", default="sky130", choices=sorted(kits.KITS))
-    parser.add_argument("--out")
-    args = parser.parse_args(argv)
-    out = args.out or os.path.join("build", args.kit)
-
-    drawing, subcircuit = draw(args.kit, out)
-    drawing.write(os.path.join(out, f"{NAME}.gds"))
-    netlist.write(os.path.join(out, f"{NAME}.spice"), subcircuit, f"npath.layout.{NAME}")
+    drawing_tools.block_command_line(NAME, draw, "Assemble the filter's top cell from its blocks", argv)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 # Four switches, hold capacitors and source resistor
 # ----------------------------------------------------------------------
 
-import argparse
 import os
 
 from npath import kits
@@ -164,15 +163,7 @@ def draw(kit, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Assemble the switch core from its primitives")
-    parser.add_argument("--kit", default="sky130", choices=sorted(kits.KITS))
-    parser.add_argument("--out")
-    args = parser.parse_args(argv)
-    out = args.out or os.path.join("build", args.kit)
-
-    drawing, subcircuit = draw(args.kit, out)
-    drawing.write(os.path.join(out, f"{NAME}.gds"))
-    netlist.write(os.path.join(out, f"{NAME}.spice"), subcircuit, f"npath.layout.{NAME}")
+    drawing_tools.block_command_line(NAME, draw, "Assemble the switch core from its primitives", argv)
 
 
 if __name__ == "__main__":

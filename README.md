@@ -80,13 +80,20 @@ The phases bench runs the extracted top cell from power-up, and its rows
 hold the gaps between successive phases at the switch gates within 0 to
 100 ps (also over 20 mismatch samples at fast and at slow), the 10 to 90 %
 rise at the gates within 150 ps and the power from vddd within 2 mW. The
-bench pg_phases, which runs the phase generator with its drivers, routes and
-switches outside the top, is kept for the crossings and the tests.
+top is extracted with capacitance only, which reads the gaps 2 to 5 ps
+wider than RC-extracted drivers and switches give. The bench pg_phases runs
+the phase generator with its drivers, routes and switches extracted as the
+library cells are, and its rows pg_gap_min and pg_gap_max hold the same gap
+limits at tt, slow and fast.
 
 signoff/crossings_sky130.toml and signoff/crossings_ihp.toml hold the
-crossings of the corner ranges for switch_core, with the same core rows. They
-are run outside CI with
+crossings of the corner ranges for switch_core, with the same core rows, and
+on sky130 the gap rows of pg_phases and of the top's phases bench. They are
+run outside CI with
 `signoff sim signoff/crossings_sky130.toml core_center core_band --corner ...`.
+signoff/studies_sky130.toml runs the tone bench on the extracted top outside
+CI, which gives the simulation rate and the swing of a 101 MHz tone at a
+chosen maximum step (`--at step=20p`).
 
 ## 5. Sizing
 
