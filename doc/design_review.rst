@@ -92,9 +92,11 @@ The findings of the first review are listed in the following table.
        runs at 471 s per simulated microsecond at a 5 ps step, 148 s at
        20 ps and 85 s at 50 ps, and a 101 MHz tone's swing at rfout reads
        31.877, 31.732 and 31.843 mV at the three steps (section 4). The
-       phases bench on the top (43 runs of 45 ns) is in the CI time of
-       section 7. The center, band, ripple and quiet benches on the top and
-       the faults are not built yet and are not in that time.
+       whole CI run on a clean clone with an empty HOME, on 8 cores, took
+       10 min 43 s at 6e11aaf, with the phases bench on the top (43 runs of
+       45 ns) and pg_phases at three corners. It was not timed on 2 cores.
+       The center, band, ripple and quiet benches on the top and the faults
+       are not built yet and are not in that time.
    * - 7
      - At a 100 ps maximum step the gap read 62 ps instead of 38 ps.
      - medium

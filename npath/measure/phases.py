@@ -12,7 +12,7 @@ import numpy as np
 from npath.measure import MeasureError, waveform
 
 # ----------------------------------------------------------------------
-# Stimulus of benches/pg_phases.sp
+# Stimulus of benches/pg_phases.sp and benches/phases.sp
 # ----------------------------------------------------------------------
 FLO     = 100e6
 STOP    = 45e-9

@@ -23,8 +23,8 @@ AMPLITUDE_SLACK = 0.02
 def figures(wave):
     """Amplitudes at the tone's frequency over its last whole periods, in V."""
     start, stop = waveform.window(wave, PERIODS / TONE, 0.0)
-    rfin, rfout = fourier.components(wave.time, wave.rfin, [TONE], start, stop)[0], \
-        fourier.components(wave.time, wave.rfout, [TONE], start, stop)[0]
+    rfin = fourier.components(wave.time, wave.rfin, [TONE], start, stop)[0]
+    rfout = fourier.components(wave.time, wave.rfout, [TONE], start, stop)[0]
     if abs(abs(rfin) / AMPLITUDE - 1) > AMPLITUDE_SLACK:
         raise MeasureError(f"{wave.path}: the tone reads {abs(rfin) * 1e3:.4g} mV at rfin, "
                            f"the bench applies {AMPLITUDE * 1e3:.4g} mV")
