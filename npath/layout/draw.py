@@ -280,27 +280,18 @@ def merged_sizes(kit, cell, params):
     return values
 
 
-def command_line(cell, draw_cell, description, argv=None):
-    """Write a primitive's GDS and netlist into the output folder."""
+def command_line(cell, draw_cell, description, argv=None, placed=False):
+    """Write a cell's GDS and netlist into the output folder.
+
+    A block (placed) reads the GDS of the cells that it places from the
+    same folder.
+    """
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--kit", default="sky130", choices=sorted(kits.KITS))
     parser.add_argument("--out")
     args = parser.parse_args(argv)
     out = args.out or os.path.join("build", args.kit)
 
-    drawing, subcircuit = draw_cell(args.kit)
-    drawing.write(os.path.join(out, f"{cell}.gds"))
-    netlist.write(os.path.join(out, f"{cell}.spice"), subcircuit, f"npath.layout.{cell}")
-
-
-def block_command_line(cell, draw_block, description, argv=None):
-    """Write a block's GDS and netlist, placing the GDS already in the output folder."""
-    parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--kit", default="sky130", choices=sorted(kits.KITS))
-    parser.add_argument("--out")
-    args = parser.parse_args(argv)
-    out = args.out or os.path.join("build", args.kit)
-
-    drawing, subcircuit = draw_block(args.kit, out)
+    drawing, subcircuit = draw_cell(args.kit, out) if placed else draw_cell(args.kit)
     drawing.write(os.path.join(out, f"{cell}.gds"))
     netlist.write(os.path.join(out, f"{cell}.spice"), subcircuit, f"npath.layout.{cell}")

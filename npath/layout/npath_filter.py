@@ -301,7 +301,8 @@ def mos_decap_straps(cell, found, kit):
 
 
 def main(argv=None):
-    drawing_tools.block_command_line(NAME, draw, "Assemble the filter's top cell from its blocks", argv)
+    drawing_tools.command_line(NAME, draw, "Assemble the filter's top cell from its blocks", argv,
+                               placed=True)
 
 
 if __name__ == "__main__":

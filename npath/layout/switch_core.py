@@ -163,7 +163,8 @@ def draw(kit, folder):
 
 
 def main(argv=None):
-    drawing_tools.block_command_line(NAME, draw, "Assemble the switch core from its primitives", argv)
+    drawing_tools.command_line(NAME, draw, "Assemble the switch core from its primitives", argv,
+                               placed=True)
 
 
 if __name__ == "__main__":
