@@ -172,9 +172,10 @@ def draw(kit, folder):
     first_track = snap(max(box.top for box in sources) + sizes["channel_margin"])
     spans = [abs(centre_x(source) - centre_x(sink)) for source, sink in zip(sources, inputs)]
     longest = max(spans)
+    order = track_order(sources, inputs)
     phase_wires = {}
     for path, (source, sink) in enumerate(zip(sources, inputs)):
-        level = snap(first_track + track_order(sources, inputs)[path] * sizes["track_pitch"])
+        level = snap(first_track + order[path] * sizes["track_pitch"])
         x1, x2 = centre_x(source), centre_x(sink)
         wire = [("met2", x1, source.bottom, x1, level), ("met2", x2, level, x2, sink.top)]
         west, east = sorted((x1, x2))
