@@ -33,8 +33,8 @@ MAGIC_GDS   := $(MAGIC_CELLS:%=$(MAGIC)/%.gds)
 export OMP_NUM_THREADS      := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all layouts magic sizing cells unit-tests signoff-sky130 prediction-sky130 ihp-rules \
-        signoff-ihp prediction-ihp signoff-magic test clean
+.PHONY: all layouts magic sizing cells unit-tests signoff-sky130 prediction-sky130 \
+        prediction-sky130-top ihp-rules signoff-ihp prediction-ihp signoff-magic test clean
 
 all: layouts magic sizing
 
@@ -113,6 +113,11 @@ signoff-sky130: layouts
 
 prediction-sky130: signoff-sky130
 	$(PYTHON) -m npath.compare $(BUILD)/signoff/npath_filter_sky130 --kit sky130 --work $(BUILD)/sizing
+
+# The top's rows beside the model, after a sign-off run and outside make
+# test, because at fast with 100 fF the top reads 12 % above the model.
+prediction-sky130-top:
+	$(PYTHON) -m npath.compare $(BUILD)/signoff/npath_filter_sky130 --kit sky130 --work $(BUILD)/sizing --top
 
 ihp-rules: layouts
 	$(PYTHON) -m npath.checks.ihp_rules $(IHP_GDS) $(IHP_STUDY)

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------
 # test_compare.py
-# Measured core figures against the analysis module
+# Measured core and top figures against the analysis module
 # ----------------------------------------------------------------------
 
 import contextlib
@@ -17,7 +17,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 
 import compare_reports  # noqa: E402
-from compare_reports import BANDWIDTH, LOSS  # noqa: E402
+from compare_reports import (BANDWIDTH, GAP_MAX, GAP_MIN, LOSS, TOP_BANDWIDTH,  # noqa: E402
+                             TOP_LOSS)
 from npath import compare, sizing  # noqa: E402
 
 FIXTURE   = Path(__file__).parent / "fixtures" / "signoff_sky130"
@@ -278,6 +279,300 @@ def test_unknown_kit_is_refused(tmp_path):
     with pytest.raises(SystemExit) as caught:
         compare.main([str(folder), "--kit", "nokit", "--work", str(tmp_path / "work")])
     assert caught.value.code == 2
+
+
+# ----------------------------------------------------------------------
+# Top rows
+# ----------------------------------------------------------------------
+TOP_GAPS = {"tt":   (35.0, 41.0),    # gap_min and gap_max, ps
+            "slow": (38.0, 46.0),
+            "fast": (30.0, 35.0)}
+TOP_GAP  = {corner: (low + high) / 2 * 1e-12 for corner, (low, high) in TOP_GAPS.items()}
+TOP_KEYS = {(corner, load) for corner in ("slow", "fast") for load in compare.TOP_LOADS}
+LOADED   = ("slow", 100e-15)
+
+TOP_LINE = re.compile(r"(\w+)\s+(\d+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)"
+                      r"\s+([-+][\d.]+)%\s+([\d.]+)\s+([\d.]+)\s+([-+][\d.]+)"
+                      r"(  outside tolerance)?")
+
+# The top tests predict the same few places many times, so each prediction
+# is kept for the module. It holds only for TABLE and DESIGN.
+PREDICT   = sizing.predict
+PREDICTED = {}
+
+
+def remembered(table, design, corner, load=0.0, gap=sizing.BENCH_GAP):
+    assert table is TABLE and design == DESIGN
+    key = (corner, load, gap)
+    if key not in PREDICTED:
+        PREDICTED[key] = PREDICT(table, design, corner, load, gap)
+    return PREDICTED[key]
+
+
+@pytest.fixture
+def quick(monkeypatch):
+    monkeypatch.setattr(sizing, "predict", remembered)
+
+
+@pytest.fixture(scope="module")
+def top_predicted():
+    return {(corner, load): remembered(TABLE, DESIGN, corner, load, TOP_GAP[corner])[0]
+            for corner, load in TOP_KEYS}
+
+
+def exact_top(predicted):
+    """{corner: (unloaded, loaded)} of (bandwidth, loss) as the model gives them."""
+    return {corner: tuple((predicted[(corner, load)].bandwidth_mhz,
+                           predicted[(corner, load)].loss_db) for load in compare.TOP_LOADS)
+            for corner in ("slow", "fast")}
+
+
+def write_top_run(folder, places, gaps=TOP_GAPS, **figures):
+    rows = compare_reports.rows_of(GOOD) + compare_reports.top_rows(places, gaps)
+    return compare_reports.write_run(folder, rows, **figures)
+
+
+def top_lines_of(folder):
+    return {(line.corner, line.load): line
+            for line in compare.compare_top(*compare.top_figures(folder), TABLE, DESIGN)}
+
+
+def printed_tables(output):
+    """Core and top table lines of main's output with --top."""
+    core, top = output.split("\n\n")
+    lines = top.splitlines()
+    assert lines[0].startswith("top figures of"), output
+    assert lines[1].split()[:4] == ["corner", "load", "gap", "ron"], output
+    found = {}
+    for line in lines[3:]:
+        match = TOP_LINE.fullmatch(line)
+        assert match, f"cannot read {line!r}"
+        found[(match.group(1), int(match.group(2)))] = match
+    return printed_lines(core), found
+
+
+@pytest.mark.parametrize("figure, offset, within", OFFSETS)
+def test_top_place_just_inside_and_past_each_tolerance(tmp_path, monkeypatch, capsys, quick,
+                                                       top_predicted, figure, offset, within):
+    places = exact_top(top_predicted)
+    unloaded, (bandwidth, loss) = places["slow"]
+    if figure == "bandwidth":
+        places["slow"] = (unloaded, (bandwidth * (1 + offset), loss))
+    else:
+        places["slow"] = (unloaded, (bandwidth, loss + offset))
+    folder = write_top_run(tmp_path / "run", places)
+
+    # Through compare
+    lines = top_lines_of(folder)
+    assert set(lines) == TOP_KEYS
+    line = lines[LOADED]
+    error = line.bandwidth_error if figure == "bandwidth" else line.loss_error
+    assert error == pytest.approx(offset, rel=1e-9)
+    assert line.within == within
+    assert all(other.within for key, other in lines.items() if key != LOADED)
+    assert line.gap == pytest.approx(42e-12)
+    assert line.ron == pytest.approx(58.0)
+
+    # Through main
+    monkeypatch.setattr(sizing, "characterise_all", synthetic)
+    code = compare.main([str(folder), "--work", str(tmp_path / "work"), "--top"])
+    output, errors = capsys.readouterr()
+    print(output, errors)
+    assert code == (0 if within else 1)
+    core, top = printed_tables(output)
+    assert set(core) == {("slow", 100), ("fast", 0)}
+    assert all(match.group(10) is None for match in core.values())
+    assert set(top) == {(corner, round(load * 1e15)) for corner, load in TOP_KEYS}
+    assert (top[("slow", 100)].group(11) is None) == within
+    assert all(match.group(11) is None for key, match in top.items() if key != ("slow", 100))
+    assert float(top[("slow", 100)].group(3)) == pytest.approx(42.0)
+    assert float(top[("fast", 0)].group(3)) == pytest.approx(32.5)
+    column = 7 if figure == "bandwidth" else 10
+    printed = float(top[("slow", 100)].group(column))
+    assert printed == pytest.approx(100 * offset if figure == "bandwidth" else offset, abs=1e-9)
+    assert ("1 of 6 places outside" in errors) != within
+
+
+# Least bandwidth first at its corner, greatest loss second
+TOP_UNEQUAL  = {"tt":   ((4.8, 2.0), (4.9, 2.2)),
+                "slow": ((3.5, 2.0), (3.6, 2.5)),
+                "fast": ((7.1, 2.1), (7.6, 2.6))}
+TOP_REPORTED = [pytest.param(3.5, 2.6, True,  id="true worst"),
+                pytest.param(7.6, 2.6, False, id="greatest bandwidth"),
+                pytest.param(3.6, 2.6, False, id="least loaded bandwidth"),
+                pytest.param(3.5, 2.0, False, id="least loss"),
+                pytest.param(3.5, 2.5, False, id="greatest loss of another corner")]
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+@pytest.mark.parametrize("bandwidth, loss, agrees", TOP_REPORTED)
+def test_top_worst_figures_are_picked_in_either_corner_order(tmp_path, order, bandwidth, loss,
+                                                             agrees):
+    places = TOP_UNEQUAL if order == "forward" else dict(reversed(list(TOP_UNEQUAL.items())))
+    folder = write_top_run(tmp_path, places, top_bandwidth=bandwidth, top_loss=loss)
+    if not agrees:
+        with pytest.raises(compare.CompareError, match="not from one run"):
+            compare.top_figures(folder)
+        return
+    found, gaps = compare.top_figures(folder)
+    assert found == {(corner, load): {TOP_BANDWIDTH: figures[0], TOP_LOSS: figures[1]}
+                     for corner, loads in TOP_UNEQUAL.items()
+                     for load, figures in zip(compare.TOP_LOADS, loads)}
+    assert gaps == pytest.approx(TOP_GAP)
+
+
+def test_top_load_is_taken_from_the_print_order(tmp_path, quick, top_predicted):
+    places = exact_top(top_predicted)
+    unloaded, loaded = places["slow"]
+    places["slow"] = (loaded, unloaded)
+    folder = write_top_run(tmp_path, places)
+
+    found, _ = compare.top_figures(folder)
+    assert found[("slow", 0.0)] == {TOP_BANDWIDTH: loaded[0], TOP_LOSS: loaded[1]}
+    assert found[LOADED] == {TOP_BANDWIDTH: unloaded[0], TOP_LOSS: unloaded[1]}
+
+    # The swap shows as the load's own change in the slow lines only
+    lines = top_lines_of(folder)
+    assert lines[("slow", 0.0)].bandwidth_error == pytest.approx(loaded[0] / unloaded[0] - 1)
+    assert lines[("slow", 0.0)].loss_error == pytest.approx(loaded[1] - unloaded[1])
+    assert lines[LOADED].loss_error == pytest.approx(unloaded[1] - loaded[1])
+    assert lines[("slow", 0.0)].loss_error > 0.1
+    for load in compare.TOP_LOADS:
+        assert lines[("fast", load)].bandwidth_error == pytest.approx(0, abs=1e-12)
+        assert lines[("fast", load)].loss_error == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("where, corner", [("tt", "tt"), (" slow ", "slow")])
+def test_top_place_is_a_bare_corner(where, corner):
+    assert compare.bare_corner(where) == corner
+
+
+@pytest.mark.parametrize("where", ["", "tt step=25p", "slow cload=100e-15"])
+def test_top_place_with_more_than_a_corner_is_refused(where):
+    with pytest.raises(compare.CompareError):
+        compare.bare_corner(where)
+
+
+def matching(rows, row, where):
+    return [entry for entry in rows if entry[0] == row and entry[1] == where]
+
+
+def set_top_cell(row, where, column, value):
+    def change(header, rows):
+        matching(rows, row, where)[0][header.index(column)] = value
+        return header, rows
+    return change_rows(change)
+
+
+def drop_top_rows(names, where=None):
+    def change(header, rows):
+        return header, [entry for entry in rows
+                        if not (entry[0] in names and where in (None, entry[1]))]
+    return change_rows(change)
+
+
+def drop_last(row, where):
+    def change(header, rows):
+        rows.remove(matching(rows, row, where)[-1])
+        return header, rows
+    return change_rows(change)
+
+
+def repeated(row, where):
+    def change(header, rows):
+        return header, rows + [list(matching(rows, row, where)[0])]
+    return change_rows(change)
+
+
+def top_corner_renamed(header, rows):
+    for entry in rows:
+        if entry[0] in (TOP_BANDWIDTH, TOP_LOSS, GAP_MIN, GAP_MAX) and entry[1] == "fast":
+            entry[1] = "warm"
+    return header, rows
+
+
+def negative_gap(folder):
+    set_top_cell(GAP_MIN, "slow", "value", "-60.0")(folder)
+    set_top_cell(GAP_MAX, "slow", "value", "10.0")(folder)
+
+
+TOP_SPOILED = {
+    "no gap rows at a corner":  drop_top_rows({GAP_MIN, GAP_MAX}, "slow"),
+    "no gap_max at a corner":   drop_top_rows({GAP_MAX}, "slow"),
+    "no gap rows at all":       drop_top_rows({GAP_MIN, GAP_MAX}),
+    "gap_min twice":            repeated(GAP_MIN, "slow"),
+    "gap at a loaded place":    set_top_cell(GAP_MIN, "slow", "where", "slow cload=1e-18"),
+    "gap not a number":         set_top_cell(GAP_MAX, "slow", "value", "abc"),
+    "gap in ns":                set_top_cell(GAP_MIN, "fast", "unit", "ns"),
+    "mean gap negative":        negative_gap,
+    "third bandwidth":          repeated(TOP_BANDWIDTH, "slow"),
+    "third loss":               repeated(TOP_LOSS, "fast"),
+    "one bandwidth":            drop_last(TOP_BANDWIDTH, "slow"),
+    "one loss":                 drop_last(TOP_LOSS, "fast"),
+    "loss but no bandwidth":    drop_top_rows({TOP_BANDWIDTH}, "fast"),
+    "no top rows":              drop_top_rows({TOP_BANDWIDTH, TOP_LOSS}),
+    "place with a load":        set_top_cell(TOP_BANDWIDTH, "slow", "where", "slow cload=0"),
+    "place with a step":        set_top_cell(TOP_LOSS, "slow", "where", "slow step=25p"),
+    "place empty":              set_top_cell(TOP_LOSS, "fast", "where", ""),
+    "bandwidth not a number":   set_top_cell(TOP_BANDWIDTH, "slow", "value", "abc"),
+    "loss nan":                 set_top_cell(TOP_LOSS, "slow", "value", "nan"),
+    "bandwidth in kHz":         set_top_cell(TOP_BANDWIDTH, "fast", "unit", "kHz"),
+    "no bandwidth_min item":    drop_item(TOP_BANDWIDTH),
+    "no loss item":             drop_item(TOP_LOSS),
+    "no bandwidth_min figure":  change_report(lambda report: report["figures"].pop(
+                                    "spec.bandwidth_min")),
+    "bandwidth figure too low": change_report(lambda report: report["figures"].update(
+                                    {"spec.bandwidth_min": report["figures"]
+                                     ["spec.bandwidth_min"] - 0.01})),
+    "loss figure too high":     change_report(lambda report: report["figures"].update(
+                                    {"spec.loss": report["figures"]["spec.loss"] + 0.01})),
+    "an unknown top corner":    change_rows(top_corner_renamed),
+}
+
+
+@pytest.mark.parametrize("spoil", TOP_SPOILED.values(), ids=TOP_SPOILED)
+def test_missing_or_garbled_top_input_fails(tmp_path, monkeypatch, capsys, quick,
+                                            top_predicted, spoil):
+    folder = write_top_run(tmp_path / "run", exact_top(top_predicted))
+    spoil(folder)
+    with pytest.raises(compare.CompareError) as caught:
+        top_lines_of(folder)
+    print(caught.value)
+    capsys.readouterr()
+
+    monkeypatch.setattr(sizing, "characterise_all", synthetic)
+    assert compare.main([str(folder), "--work", str(tmp_path / "work"), "--top"]) == 1
+    output, errors = capsys.readouterr()
+    assert "comparison failed" in errors
+    assert output == ""
+
+
+@pytest.mark.parametrize("spoil", TOP_SPOILED.values(), ids=TOP_SPOILED)
+def test_without_top_the_top_rows_are_not_read(tmp_path, monkeypatch, capsys, quick,
+                                               top_predicted, spoil):
+    monkeypatch.setattr(sizing, "characterise_all", synthetic)
+    arguments = [str(tmp_path / "run"), "--work", str(tmp_path / "work")]
+    compare_reports.write_run(tmp_path / "run", compare_reports.rows_of(GOOD))
+    assert compare.main(arguments) == 0
+    core_only = capsys.readouterr()
+
+    shutil.rmtree(tmp_path / "run")
+    spoil(write_top_run(tmp_path / "run", exact_top(top_predicted)))
+    assert compare.main(arguments) == 0
+    assert capsys.readouterr() == core_only
+
+
+def test_good_top_run_passes(tmp_path, monkeypatch, capsys, quick, top_predicted):
+    folder = write_top_run(tmp_path / "run", exact_top(top_predicted))
+    monkeypatch.setattr(sizing, "characterise_all", synthetic)
+    assert compare.main([str(folder), "--work", str(tmp_path / "work"), "--top"]) == 0
+    output, errors = capsys.readouterr()
+    print(output)
+    assert errors == ""
+    core, top = printed_tables(output)
+    assert set(core) == {("slow", 100), ("fast", 0)}
+    assert [key for key in top] == [("fast", 0), ("fast", 100), ("slow", 0), ("slow", 100)]
+    assert all(match.group(11) is None for match in top.values())
 
 
 # ----------------------------------------------------------------------

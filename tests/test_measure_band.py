@@ -3,6 +3,7 @@
 # Bandwidth and rejection of the band bench
 # ----------------------------------------------------------------------
 
+import dataclasses
 import re
 import sys
 from pathlib import Path
@@ -181,34 +182,42 @@ def test_tones_in_the_quiet_run_fail(tmp_path):
     assert figures == {}
 
 
-def test_window_without_whole_periods_fails(monkeypatch, tmp_path):
+def test_window_without_whole_periods_fails(tmp_path):
     core_waveforms.band_runs(tmp_path, core_waveforms.one_pole(2.5, 2.2, 20))
-    monkeypatch.setattr(band, "WINDOW", 0.9e-6)
+    plan = dataclasses.replace(band.CORE, window=0.9e-6)
     with pytest.raises(MeasureError, match="whole number"):
-        band.figures(*read(tmp_path))
+        band.figures(*read(tmp_path), plan=plan)
 
 
 # ----------------------------------------------------------------------
 # Tone plan
 # ----------------------------------------------------------------------
-def test_plan_is_mirror_free_and_small():
-    upper = set(band.UPPER_MHZ) | {band.REJECT_MHZ}
-    assert not upper & set(band.LOWER_MHZ)
-    assert len(band.offsets()) * band.AMPLITUDE < 0.2
+PLANS = {"core": band.CORE, "top": band.TOP}
 
 
-def test_plan_window_holds_whole_periods():
-    for offset in band.offsets():
-        cycles = (band.FLO + offset * 1e6) * band.WINDOW
-        assert cycles == pytest.approx(round(cycles), abs=1e-6)
+@pytest.mark.parametrize("plan", PLANS.values(), ids=PLANS.keys())
+def test_plan_is_mirror_free_and_small(plan):
+    upper = set(plan.upper) | {band.REJECT_MHZ}
+    assert not upper & set(plan.lower)
+    assert len(band.offsets(plan)) * band.AMPLITUDE < 0.2
 
 
+@pytest.mark.parametrize("plan", PLANS.values(), ids=PLANS.keys())
+def test_plan_window_holds_whole_periods(plan):
+    for offset in band.offsets(plan):
+        for window in (plan.window, plan.quiet_window):
+            cycles = (band.FLO + offset * 1e6) * window
+            if window == plan.window or offset == 0:
+                assert cycles == pytest.approx(round(cycles), abs=1e-6)
+
+
+@pytest.mark.parametrize("plan", PLANS.values(), ids=PLANS.keys())
 @pytest.mark.parametrize("width", np.arange(2.0, 18.01, 0.5))
 @pytest.mark.parametrize("upper_share", [0.5, 8.6 / 14.6, 6.0 / 14.6])
-def test_plan_brackets_every_bandwidth_from_2_to_18_mhz(width, upper_share):
+def test_plan_brackets_every_bandwidth_from_2_to_18_mhz(plan, width, upper_share):
     excess = 10 ** 0.3 - 1
-    for tones, point in ((band.UPPER_MHZ, width * upper_share),
-                         (band.LOWER_MHZ, width * (1 - upper_share))):
+    for tones, point in ((plan.upper, width * upper_share),
+                         (plan.lower, width * (1 - upper_share))):
         points = [(offset, -10 * np.log10(1 + excess * (offset / point) ** 2)) for offset in tones]
         found = band.edge(points)
         assert found.bracketed
@@ -226,3 +235,83 @@ def test_deck_carries_the_plan():
     assert band.SETTLE + band.WINDOW == pytest.approx(1.4e-6)
     assert re.search(r"^wrdata core_band_quiet\.txt v\(rfout\) v\(rfin\)$", deck, re.MULTILINE)
     assert re.search(r"^wrdata core_band_tones\.txt v\(rfout\) v\(rfin\)$", deck, re.MULTILINE)
+
+
+# ----------------------------------------------------------------------
+# Top bench, two loads
+# ----------------------------------------------------------------------
+def top_figures(tmp_path, loads, **options):
+    core_waveforms.top_band_runs(tmp_path, loads, **options)
+    code, output, errors, _ = core_waveforms.run_post("band.py", tmp_path)
+    widths = [float(value) for value in re.findall(r"^bandwidth_mhz = (\S+)$", output, re.MULTILINE)]
+    rejections = [float(value) for value in re.findall(r"^rejection_db = (\S+)$", output, re.MULTILINE)]
+    return code, errors, widths, rejections
+
+
+@pytest.mark.parametrize("widths", [(7.9, 8.1), (8.1, 7.9)])
+def test_top_prints_each_load_in_order(tmp_path, widths):
+    loads = {"unloaded": core_waveforms.one_pole(widths[0] / 2, widths[0] / 2, 15.1),
+             "loaded": core_waveforms.one_pole(widths[1] / 2, widths[1] / 2, 14.9)}
+    code, errors, found, rejections = top_figures(tmp_path, loads)
+    assert code == 0, errors
+    assert found == pytest.approx(list(widths), abs=0.005)
+    assert rejections == pytest.approx([15.1, 14.9], abs=0.005)
+
+
+@pytest.mark.parametrize("late, fails", [(125e-12, False), (150e-12, True)])
+def test_top_lo_out_of_step_between_runs(tmp_path, late, fails):
+    # 5 degrees at fLO is 139 ps
+    response = core_waveforms.one_pole(2.5, 2.2, 20)
+    code, errors, found, _ = top_figures(
+        tmp_path, {"unloaded": response, "loaded": response},
+        lo_delays={"loaded": (1.25e-9, 1.25e-9 + late)})
+    if fails:
+        assert code != 0
+        assert "did not start alike" in errors
+        assert found == []
+    else:
+        assert code == 0, errors
+        assert found == pytest.approx([4.7, 4.7], abs=0.005)
+
+
+@pytest.mark.parametrize("name", [name for load in band.TOP.loads for name in load[1:]])
+@pytest.mark.parametrize("how", ["missing", "garbled", "no gate phase", "flat gate phase"])
+def test_top_spoiled_file_fails_without_figures(tmp_path, name, how):
+    response = core_waveforms.one_pole(2.5, 2.2, 20)
+    core_waveforms.top_band_runs(tmp_path, {"unloaded": response, "loaded": response})
+    path = tmp_path / name
+    if how == "no gate phase":
+        table = np.loadtxt(path)
+        np.savetxt(path, table[:, :4], fmt="% .15e")
+    elif how == "flat gate phase":
+        table = np.loadtxt(path)
+        table[:, 5] = 0.0
+        np.savetxt(path, table, fmt="% .15e")
+    else:
+        core_waveforms.spoil(path, how, column=3)
+    code, _, errors, figures = core_waveforms.run_post("band.py", tmp_path)
+    assert code != 0
+    assert errors.startswith("error:")
+    assert figures == {}
+
+
+def test_top_deck_carries_the_plan():
+    deck = (ROOT / "benches" / "band.sp").read_text()
+    tones = re.findall(r"^v\w+\s+\w+\s+\w+\s+sin\(0 \{amp\*tones\} (\d+)meg\)", deck, re.MULTILINE)
+    assert sorted(int(tone) for tone in tones) == sorted(100 + offset for offset in band.offsets(band.TOP))
+    assert re.search(r"^\.param amp\s*=\s*10m$", deck, re.MULTILINE)
+    params = {name: value for name, value in
+              re.findall(r"^\.param (\w+)\s*=\s*(\S+)$", deck, re.MULTILINE)}
+    assert params["settle"] == "400n" and band.TOP.settle == pytest.approx(400e-9)
+    assert params["window"] == "1u" and band.TOP.window == pytest.approx(1e-6)
+    assert params["quiet_settle"] == "400n" and band.TOP.quiet_settle == pytest.approx(400e-9)
+    assert params["quiet_window"] == "100n" and band.TOP.quiet_window == pytest.approx(100e-9)
+    assert params["cload"] == "1e-18"
+    assert re.search(r"^\.csparam tone_stop\s*=\s*\{settle\+window\}$", deck, re.MULTILINE)
+    assert re.search(r"^\.csparam quiet_stop\s*=\s*\{quiet_settle\+quiet_window\}$", deck,
+                     re.MULTILINE)
+    loads = re.findall(r"^alterparam cload=(\S+)$", deck, re.MULTILINE)
+    assert loads == ["1e-18", "100f"]
+    written = re.findall(r"^wrdata (\S+) v\(rfout\) v\(rfin\) v\(xdut\.lo2\)$", deck, re.MULTILINE)
+    expected = [name for _, tones_file, quiet_file in band.TOP.loads for name in (quiet_file, tones_file)]
+    assert written == expected

@@ -139,3 +139,72 @@ def test_deck_carries_the_plan():
     assert re.search(r"^alterparam phase=90$", deck, re.MULTILINE)
     for name in center.FILES:
         assert re.search(rf"^wrdata {re.escape(name)} v\(rfout\) v\(rfin\)$", deck, re.MULTILINE)
+
+
+# ----------------------------------------------------------------------
+# Top bench, two loads
+# ----------------------------------------------------------------------
+def top_losses(tmp_path, loads, **options):
+    core_waveforms.top_center_runs(tmp_path, loads, **options)
+    code, output, errors, _ = core_waveforms.run_post("center.py", tmp_path)
+    return code, errors, [float(value) for value in
+                          re.findall(r"^loss_db = (\S+)$", output, re.MULTILINE)]
+
+
+@pytest.mark.parametrize("losses", [(2.95, 3.05), (3.05, 2.95)])
+def test_top_prints_each_load_in_order(tmp_path, losses):
+    loads = {"unloaded": pair(losses[0], 0.02j), "loaded": pair(losses[1], -0.01)}
+    code, errors, found = top_losses(tmp_path, loads)
+    assert code == 0, errors
+    assert found == pytest.approx(list(losses), abs=0.002)
+
+
+@pytest.mark.parametrize("late, fails", [(125e-12, False), (150e-12, True)])
+def test_top_lo_out_of_step_between_quadrature_runs(tmp_path, late, fails):
+    # 5 degrees at fLO is 139 ps
+    loads = {"unloaded": pair(2.0, 0.01), "loaded": pair(2.2, 0.01)}
+    code, errors, found = top_losses(tmp_path, loads,
+                                     lo_delays={"unloaded": (1.25e-9 + late, 1.25e-9)})
+    if fails:
+        assert code != 0
+        assert "did not start alike" in errors
+        assert found == []
+    else:
+        assert code == 0, errors
+        assert found == pytest.approx([2.0, 2.2], abs=0.002)
+
+
+@pytest.mark.parametrize("name", [name for load in center.TOP.loads for name in load[1:]])
+@pytest.mark.parametrize("how", ["missing", "garbled", "no gate phase", "flat gate phase"])
+def test_top_spoiled_file_fails_without_figures(tmp_path, name, how):
+    core_waveforms.top_center_runs(tmp_path, {"unloaded": pair(2.0, 0.01), "loaded": pair(2.2, 0.01)})
+    path = tmp_path / name
+    if how == "no gate phase":
+        np.savetxt(path, np.loadtxt(path)[:, :4], fmt="% .15e")
+    elif how == "flat gate phase":
+        table = np.loadtxt(path)
+        table[:, 5] = 0.0
+        np.savetxt(path, table, fmt="% .15e")
+    else:
+        core_waveforms.spoil(path, how, column=1)
+    code, _, errors, figures = core_waveforms.run_post("center.py", tmp_path)
+    assert code != 0
+    assert errors.startswith("error:")
+    assert figures == {}
+
+
+def test_top_deck_carries_the_plan():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "center.sp").read_text()
+    assert re.search(r"^\.param amp\s*=\s*50m$", deck, re.MULTILINE)
+    source = r"^vflo\s+rfin\s+rfcm\s+sin\(0 \{amp\} 100meg 0 0 \{phase\}\)$"
+    assert re.search(source, deck, re.MULTILINE)
+    params = {name: value for name, value in
+              re.findall(r"^\.param (\w+)\s*=\s*(\S+)$", deck, re.MULTILINE)}
+    assert params["settle"] == "600n" and center.TOP.settle == pytest.approx(600e-9)
+    assert params["window"] == "100n" and center.TOP.window == pytest.approx(100e-9)
+    assert params["cload"] == "1e-18"
+    assert re.search(r"^\.csparam run_stop\s*=\s*\{settle\+window\}$", deck, re.MULTILINE)
+    assert re.findall(r"^alterparam cload=(\S+)$", deck, re.MULTILINE) == ["1e-18", "100f"]
+    assert re.findall(r"^alterparam phase=(\S+)$", deck, re.MULTILINE) == ["0", "90", "0", "90"]
+    written = re.findall(r"^wrdata (\S+) v\(rfout\) v\(rfin\) v\(xdut\.lo2\)$", deck, re.MULTILINE)
+    assert written == [name for load in center.TOP.loads for name in load[1:]]

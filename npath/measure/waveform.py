@@ -18,6 +18,7 @@ class Waveform:
     time: np.ndarray
     rfout: np.ndarray
     rfin: np.ndarray
+    lo: np.ndarray = None    # one phase at the switch gates, where the bench keeps it
 
 
 def run_folder():
@@ -65,14 +66,15 @@ def read_table(path, names, error=MeasureError):
     return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
-def read(path):
-    """Read time, v(rfout) and v(rfin) as written by ngspice wrdata."""
-    time, vectors = read_table(path, ("rfout", "rfin"))
-    return Waveform(path, time, vectors["rfout"], vectors["rfin"])
+def read(path, lo=False):
+    """Read time, v(rfout), v(rfin) and, with lo, one gate phase as written by ngspice wrdata."""
+    names = ("rfout", "rfin", "lo") if lo else ("rfout", "rfin")
+    time, vectors = read_table(path, names)
+    return Waveform(path, time, vectors["rfout"], vectors["rfin"], vectors.get("lo"))
 
 
-def read_run(name, folder=None):
-    return read(os.path.join(folder or run_folder(), name))
+def read_run(name, folder=None, lo=False):
+    return read(os.path.join(folder or run_folder(), name), lo)
 
 
 def window(wave, length, settle):

@@ -7,10 +7,16 @@ import csv
 import json
 from pathlib import Path
 
-BANDWIDTH = "core_bandwidth_min"
-LOSS      = "core_loss"
-UNITS     = {BANDWIDTH: "MHz", LOSS: "dB"}
-HEADER    = ["row", "where", "value", "unit", "netlist"]
+BANDWIDTH     = "core_bandwidth_min"
+LOSS          = "core_loss"
+TOP_BANDWIDTH = "bandwidth_min"
+TOP_LOSS      = "loss"
+GAP_MIN       = "gap_min"
+GAP_MAX       = "gap_max"
+UNITS         = {BANDWIDTH: "MHz", LOSS: "dB", TOP_BANDWIDTH: "MHz", TOP_LOSS: "dB",
+                 GAP_MIN: "ps", GAP_MAX: "ps"}
+WORST         = {BANDWIDTH: min, LOSS: max, TOP_BANDWIDTH: min, TOP_LOSS: max}
+HEADER        = ["row", "where", "value", "unit", "netlist"]
 
 
 def rows_of(places):
@@ -19,6 +25,26 @@ def rows_of(places):
     for row, index in ((BANDWIDTH, 0), (LOSS, 1)):
         for where, figures in places.items():
             rows.append([row, where, repr(float(figures[index])), UNITS[row], "layout"])
+    return rows
+
+
+def top_rows(places, gaps):
+    """values.csv rows of the top.
+
+    places is {corner: ((bandwidth, loss) unloaded, (bandwidth, loss) at 100 fF)} and gaps is
+    {corner: (gap_min, gap_max)} in ps. A mismatch row at a top corner goes last, which the
+    comparison must pass over.
+    """
+    rows = []
+    for row, index in ((TOP_BANDWIDTH, 0), (TOP_LOSS, 1)):
+        for corner, loads in places.items():
+            for figures in loads:
+                rows.append([row, corner, repr(float(figures[index])), UNITS[row], "layout"])
+    for row, index in ((GAP_MIN, 0), (GAP_MAX, 1)):
+        for corner, gap in gaps.items():
+            rows.append([row, corner, repr(float(gap[index])), UNITS[row], "layout"])
+    corner = next(iter(gaps))
+    rows.append(["gap_min_mismatch", corner, "-12.0", "ps", "layout"])
     return rows
 
 
@@ -50,14 +76,20 @@ def worst(rows, row, pick):
     return pick(float(entry[2]) for entry in rows if entry[0] == row)
 
 
-def write_run(folder, rows, bandwidth=None, loss=None):
-    """A run folder whose report.json gives the worst figures of its rows unless told otherwise."""
-    if bandwidth is None:
-        bandwidth = worst(rows, BANDWIDTH, min)
-    if loss is None:
-        loss = worst(rows, LOSS, max)
+def write_run(folder, rows, bandwidth=None, loss=None, top_bandwidth=None, top_loss=None):
+    """A run folder whose report.json gives the worst figures of its rows unless told otherwise.
+
+    The top rows enter report.json only when the rows hold them or a top figure is given.
+    """
+    given = {BANDWIDTH: bandwidth, LOSS: loss, TOP_BANDWIDTH: top_bandwidth, TOP_LOSS: top_loss}
+    figures = {}
+    for row, pick in WORST.items():
+        if given[row] is not None:
+            figures[row] = given[row]
+        elif row in (BANDWIDTH, LOSS) or any(entry[0] == row for entry in rows):
+            figures[row] = worst(rows, row, pick)
     write_values(folder, rows)
-    write_report(folder, {BANDWIDTH: bandwidth, LOSS: loss})
+    write_report(folder, figures, spec_rows=tuple(figures))
     return Path(folder)
 
 

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------
 # core_waveforms.py
-# Synthetic switch_core waveforms for the measurement tests
+# Synthetic switch_core and top waveforms for the measurement tests
 # ----------------------------------------------------------------------
 
 import os
@@ -16,6 +16,7 @@ from npath.measure import band, center, waveform
 ROOT  = Path(__file__).resolve().parents[2]
 VCM   = 0.3
 SPUR  = 1e-3     # clock feed-through at 4 fLO, in V
+VDD   = 1.8
 
 
 def time_grid(stop, seed, mean_step=25e-12):
@@ -31,10 +32,18 @@ def tone(time, phasor, frequency):
     return np.real(phasor * np.exp(2j * np.pi * frequency * time))
 
 
-def write(path, time, rfout, rfin):
+def gate_phase(time, delay=0.0, period=10e-9):
+    """A gate phase high for a quarter of each LO period from delay on, with 50 ps edges."""
+    where = np.mod(time - delay, period)
+    rise = np.clip(where / 50e-12, 0, 1)
+    fall = np.clip((where - period / 4) / 50e-12, 0, 1)
+    return VDD * (rise - fall)
+
+
+def write(path, time, rfout, rfin, lo=None):
     """One file as ngspice wrdata writes it: time and value for each vector."""
-    table = np.column_stack((time, rfout, time, rfin))
-    np.savetxt(path, table, fmt="% .15e", delimiter=" ")
+    columns = [time, rfout, time, rfin] + ([] if lo is None else [time, lo])
+    np.savetxt(path, np.column_stack(columns), fmt="% .15e", delimiter=" ")
 
 
 # ----------------------------------------------------------------------
@@ -51,14 +60,27 @@ def center_wave(h0, h1, phase, seed, leakage=0.0, stop=None):
     return waveform.Waveform(f"phase {np.degrees(phase):g}", time, rfout, rfin)
 
 
-def center_run(path, *arguments, **options):
+def center_run(path, *arguments, lo_delay=None, **options):
     wave = center_wave(*arguments, **options)
-    write(path, wave.time, wave.rfout, wave.rfin)
+    lo = None if lo_delay is None else gate_phase(wave.time, lo_delay)
+    write(path, wave.time, wave.rfout, wave.rfin, lo)
 
 
-def center_runs(folder, h0, h1, phase=-np.pi / 2, **options):
-    for index, (name, turn) in enumerate(zip(center.FILES, (0.0, np.pi / 2))):
-        center_run(folder / name, h0, h1, phase + turn, seed=index + 1, **options)
+def center_runs(folder, h0, h1, phase=-np.pi / 2, files=None, lo_delay=None, **options):
+    """The two quadrature runs of one load, with a gate phase column where lo_delay is given."""
+    for index, (name, turn) in enumerate(zip(files or center.FILES, (0.0, np.pi / 2))):
+        center_run(folder / name, h0, h1, phase + turn, seed=index + 1, lo_delay=lo_delay,
+                   **options)
+
+
+def top_center_runs(folder, loads, lo_delays=None, **options):
+    """benches/center.sp: loads maps each load of center.TOP to its (H0, H1)."""
+    for index, (load, *files) in enumerate(center.TOP.loads):
+        h0, h1 = loads[load]
+        delays = (lo_delays or {}).get(load, (1.25e-9, 1.25e-9))
+        for turn, (name, delay) in enumerate(zip(files, delays)):
+            center_run(folder / name, h0, h1, -np.pi / 2 + turn * np.pi / 2,
+                       seed=10 * index + turn + 1, lo_delay=delay, **options)
 
 
 # ----------------------------------------------------------------------
@@ -83,14 +105,21 @@ def one_pole(upper_mhz, lower_mhz, rejection_db, gain=0.8 + 0.1j):
 
 
 def band_runs(folder, response, leakage=0.0, h1=0.0, quiet_leakage=None, seed=7,
-              stop=None, quiet_tones=False):
-    """The tone run and the run without tones of benches/core_band.sp."""
-    stop = stop or band.SETTLE + band.WINDOW
+              stop=None, quiet_tones=False, plan=band.CORE, files=None, lo_delays=None):
+    """The tone run and the run without tones of one load of a band bench.
+
+    lo_delays gives the gate phase column of the tone run and of the run
+    without tones, for a plan whose runs keep one.
+    """
+    tones_file, quiet_file = files or plan.loads[0][1:]
+    if plan.lo and lo_delays is None:
+        lo_delays = (1.25e-9, 1.25e-9)
+    stop = stop or plan.settle + plan.window
     time = time_grid(stop, seed)
     rfin = np.full_like(time, VCM)
     rfout = np.full_like(time, VCM) + tone(time, SPUR, 4 * band.FLO) + tone(time, leakage, band.FLO)
     rng = np.random.default_rng(seed)
-    for offset in band.offsets():
+    for offset in band.offsets(plan):
         frequency = band.FLO + offset * 1e6
         amplitude = band.AMPLITUDE * np.exp(1j * rng.uniform(0, 2 * np.pi))
         output = response[offset] * amplitude
@@ -98,16 +127,25 @@ def band_runs(folder, response, leakage=0.0, h1=0.0, quiet_leakage=None, seed=7,
             output = output + h1 * np.conj(amplitude)
         rfin += tone(time, amplitude, frequency)
         rfout += tone(time, output, frequency)
-    write(folder / band.FILES[0], time, rfout, rfin)
+    lo = None if lo_delays is None else gate_phase(time, lo_delays[0])
+    write(folder / tones_file, time, rfout, rfin, lo)
 
-    quiet_time = time_grid(band.QUIET_SETTLE + band.QUIET_WINDOW, seed + 1)
+    quiet_time = time_grid(plan.quiet_settle + plan.quiet_window, seed + 1)
     quiet_phasor = leakage if quiet_leakage is None else quiet_leakage
     quiet_in = np.full_like(quiet_time, VCM)
     if quiet_tones:
         quiet_in += tone(quiet_time, band.AMPLITUDE, band.FLO)
     quiet_out = (VCM + tone(quiet_time, SPUR, 4 * band.FLO)
                  + tone(quiet_time, quiet_phasor, band.FLO))
-    write(folder / band.FILES[1], quiet_time, quiet_out, quiet_in)
+    lo = None if lo_delays is None else gate_phase(quiet_time, lo_delays[1])
+    write(folder / quiet_file, quiet_time, quiet_out, quiet_in, lo)
+
+
+def top_band_runs(folder, loads, lo_delays=None, **options):
+    """benches/band.sp: loads maps each load of band.TOP to its response."""
+    for index, (load, *files) in enumerate(band.TOP.loads):
+        band_runs(folder, loads[load], plan=band.TOP, files=files, seed=7 + 10 * index,
+                  lo_delays=(lo_delays or {}).get(load), **options)
 
 
 # ----------------------------------------------------------------------
