@@ -79,6 +79,7 @@ def top_center_runs(folder, loads, lo_delays=None, **options):
         h0, h1 = loads[load]
         delays = (lo_delays or {}).get(load, (1.25e-9, 1.25e-9))
         for turn, (name, delay) in enumerate(zip(files, delays)):
+            options.setdefault("stop", center.TOP.settle + center.TOP.window)
             center_run(folder / name, h0, h1, -np.pi / 2 + turn * np.pi / 2,
                        seed=10 * index + turn + 1, lo_delay=delay, **options)
 
