@@ -24,7 +24,7 @@ npath_filter band bench: bandwidth and rejection around fLO
 * ----------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------
-* vdd, vcm, step and the run lengths are defaults for standalone runs. The
+* vdd, vcm, step, settle and window are defaults for standalone runs. The
 * sign-off command appends its corner's values after the deck, and the
 * last one counts.
 .param vdd          = 1.8
@@ -38,11 +38,8 @@ npath_filter band bench: bandwidth and rejection around fLO
 .param step         = 50p
 .param settle       = 400n
 .param window       = 1u
-.param quiet_settle = 400n
-.param quiet_window = 100n
 .csparam maximum_step = {step}
-.csparam tone_stop    = {settle+window}
-.csparam quiet_stop   = {quiet_settle+quiet_window}
+.csparam run_stop     = {settle+window}
 
 * ----------------------------------------------------------------------
 * Supply, clock and input tones
@@ -80,14 +77,15 @@ xdut rfin rfout clk4x vddd 0 0 npath_filter
 * Each load has a run without tones, for the LO leakage at fLO that the
 * post script subtracts from the fLO tone, and a tone run. Every run
 * starts from power-up in the same way, so the LO takes the same phase in
-* each, and the hold capacitors start empty. The run without tones
-* settles for 400 ns, because its start transient at fLO, 12.6 mV at
-* 20 ns and falling with a time constant of about 70 ns, still reads
-* 0.95 mV after 200 ns. The tone run settles for 400 ns, and the last
-* 100 ns and 1 us are measured. v(xdut.lo2) is kept so the post script
-* can hold the LO to the same phase in every run. The planted faults join
-* lo0 to lo1 and the drivers of lo0 and lo1, and leave lo2 on a net of
-* its own.
+* each, and the hold capacitors start empty. Both runs settle for 400 ns
+* and are measured over the same 1 us, so the start transient cancels in
+* the subtraction with the leakage. With the run without tones measured
+* over 100 ns at 400 ns, its fLO reading at fast fell from 1.4 to 0.6 mV
+* across that window, and the bandwidth read 7.59 MHz where the
+* schematic read 6.73 MHz. v(xdut.lo2) is kept so the post script can
+* hold the LO to the same phase in every run. The planted faults join lo0
+* to lo1 and the drivers of lo0 and lo1, and leave lo2 on a net of its
+* own.
 .control
 set num_threads=1
 set numdgt=15
@@ -95,23 +93,23 @@ set numdgt=15
 alterparam cload=1e-18
 alterparam tones=0
 reset
-tran $&maximum_step $&quiet_stop 0 $&maximum_step
+tran $&maximum_step $&run_stop 0 $&maximum_step
 wrdata band_unloaded_quiet.txt v(rfout) v(rfin) v(xdut.lo2)
 
 alterparam tones=1
 reset
-tran $&maximum_step $&tone_stop 0 $&maximum_step
+tran $&maximum_step $&run_stop 0 $&maximum_step
 wrdata band_unloaded_tones.txt v(rfout) v(rfin) v(xdut.lo2)
 
 alterparam cload=100f
 alterparam tones=0
 reset
-tran $&maximum_step $&quiet_stop 0 $&maximum_step
+tran $&maximum_step $&run_stop 0 $&maximum_step
 wrdata band_loaded_quiet.txt v(rfout) v(rfin) v(xdut.lo2)
 
 alterparam tones=1
 reset
-tran $&maximum_step $&tone_stop 0 $&maximum_step
+tran $&maximum_step $&run_stop 0 $&maximum_step
 wrdata band_loaded_tones.txt v(rfout) v(rfin) v(xdut.lo2)
 .endc
 

@@ -304,12 +304,11 @@ def test_top_deck_carries_the_plan():
               re.findall(r"^\.param (\w+)\s*=\s*(\S+)$", deck, re.MULTILINE)}
     assert params["settle"] == "400n" and band.TOP.settle == pytest.approx(400e-9)
     assert params["window"] == "1u" and band.TOP.window == pytest.approx(1e-6)
-    assert params["quiet_settle"] == "400n" and band.TOP.quiet_settle == pytest.approx(400e-9)
-    assert params["quiet_window"] == "100n" and band.TOP.quiet_window == pytest.approx(100e-9)
+    assert (band.TOP.quiet_settle, band.TOP.quiet_window) == (band.TOP.settle, band.TOP.window)
     assert params["cload"] == "1e-18"
-    assert re.search(r"^\.csparam tone_stop\s*=\s*\{settle\+window\}$", deck, re.MULTILINE)
-    assert re.search(r"^\.csparam quiet_stop\s*=\s*\{quiet_settle\+quiet_window\}$", deck,
-                     re.MULTILINE)
+    assert re.search(r"^\.csparam run_stop\s*=\s*\{settle\+window\}$", deck, re.MULTILINE)
+    stops = re.findall(r"^tran \S+ (\S+) 0 \S+$", deck, re.MULTILINE)
+    assert stops == ["$&run_stop"] * 4
     loads = re.findall(r"^alterparam cload=(\S+)$", deck, re.MULTILINE)
     assert loads == ["1e-18", "100f"]
     written = re.findall(r"^wrdata (\S+) v\(rfout\) v\(rfin\) v\(xdut\.lo2\)$", deck, re.MULTILINE)

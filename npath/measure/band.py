@@ -36,10 +36,10 @@ CORE = Plan(upper=(1, 3, 5, 7, 9, 11), lower=(2, 4, 6, 8, 10, 12),
             loads=(("", "core_band_tones.txt", "core_band_quiet.txt"),), lo=False)
 
 # benches/band.sp, the top from power-up, rfout unloaded and at 100 fF.
-# The hold capacitors start empty, and the run without tones settles as
-# long as the tone run.
+# The hold capacitors start empty, and the run without tones is measured
+# over the tone run's own window, so its start transient cancels.
 TOP = Plan(upper=CORE.upper, lower=CORE.lower,
-           settle=400e-9, window=1e-6, quiet_settle=400e-9, quiet_window=100e-9,
+           settle=400e-9, window=1e-6, quiet_settle=400e-9, quiet_window=1e-6,
            loads=(("unloaded", "band_unloaded_tones.txt", "band_unloaded_quiet.txt"),
                   ("loaded", "band_loaded_tones.txt", "band_loaded_quiet.txt")),
            lo=True)
