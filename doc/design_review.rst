@@ -33,8 +33,9 @@ The findings of the first review are listed in the following table.
        post script interpolates only between bracketing tones and prints a
        proven bound with a note where a point is not bracketed.
      - tests/test_measure_band.py (synthetic 7 pF response at fast, and an
-       unbracketed wider band). The half-capacitance fault on the top is not
-       yet covered (top-cell issue, faults list).
+       unbracketed wider band). The half_capacitance fault on the top reads
+       +8.15 and -6.09 MHz at fast, both bracketed, and fails bandwidth_max
+       (section 4).
    * - 2
      - Joined gate nets settle low, so both switches stay off, the loss improves
        to about 0.8 dB and only rejection breaks. The fLO reading swung from
@@ -44,8 +45,8 @@ The findings of the first review are listed in the following table.
        two runs in quadrature (H0 and H1). Two fault entries, each confirmed by
        simulation.
      - core_center bench and tests/test_measure_center.py (known H1 against a
-       phase sweep). The two fault entries are not yet covered (top-cell
-       issue, faults list).
+       phase sweep). On the top, phase_nets_shorted fails loss and
+       gate_nets_shorted fails rejection (section 4).
    * - 3
      - A stand-in with gaps of 14 to 36 ps read 1.73 dB at 0 degrees and
        2.24 dB at 90 degrees, half of the loss margin at slow.
@@ -242,8 +243,9 @@ are listed in the following table.
      - Both crossings are run, and the top's own rfout wiring is counted in
        the 100 fF of the top-cell benches.
      - Extracted core at slow with no gap and 100 fF: 2.49 dB, and at high
-       passives with fast transistors: 2.46 dB (section 4). The top's wiring
-       is not yet covered (top-cell issue).
+       passives with fast transistors: 2.46 dB (section 4). The center
+       bench on the top reads 2.30 dB at slow with 100 fF, with the top's
+       own rfout wiring. The two crossings are not run on the top.
    * - 17
      - The run without tones took 0.5 us of each band run, which grows the
        band bench and its fault reruns on the top by about 20 %.
@@ -259,7 +261,7 @@ are listed in the following table.
 4. Recorded runs
 ================
 
-The figures of sections 1, 2, 3, 5, 6 and 7 come from the runs below, made
+The figures of sections 1, 2, 3, 5, 6, 7 and 8 come from the runs below, made
 outside CI unless a run says otherwise. The core runs use the RC-extracted switch_core with the benches
 core_center and core_band, and the phases runs use the extracted phase
 generator, drivers and routes with the bench pg_phases. The crossing runs use
@@ -440,6 +442,86 @@ with the core rows and the phases rows.
        101 MHz component at rfout over the last ten periods of the tone
        reads 31.877, 31.732 and 31.843 mV.
 
+   * - ``signoff sim signoff/npath_filter_sky130.toml center band --corner
+       tt,slow,fast`` with the band bench's run without tones measured over
+       100 ns after 400 ns, and the same after 200 ns
+     - after 400 ns, bandwidth 3.543 and 3.598 MHz at slow, 7.074 and
+       7.590 MHz at fast, unloaded and with 100 fF. After 200 ns, on a
+       first deck with a 2 MHz grid in a 500 ns window, 4.06 MHz at tt
+       unloaded, where the run without tones read 0.95 mV at fLO.
+   * - The run without tones at tt, read in 20 ns windows from 20 to 300 ns
+     - 12.6 mV at fLO at 20 ns, 3.7 mV at 100 ns, 1.5 mV at 220 ns and
+       0.3 mV at 280 ns unloaded, and rfout's mean rising from 0.14 to
+       0.30 V, so the hold capacitors start empty.
+   * - ``signoff sim signoff/npath_filter_sky130.toml band --corner
+       tt,slow,fast``, the run without tones measured over the tone run's
+       window (the bench as signed off)
+     - bandwidth 4.821 and 4.963 MHz at tt, 3.622 and 3.819 MHz at slow,
+       6.604 and 7.598 MHz at fast, unloaded and with 100 fF. Rejection
+       19.16 to 21.16 dB.
+   * - ``signoff sim signoff/studies_sky130.toml band --corner slow --at
+       settle=800n`` and ``center --corner slow --at settle=1000n``, the
+       long forms
+     - band 3.612 and 3.808 MHz, 20.71 and 20.76 dB against 3.622 and
+       3.819 MHz, 20.80 and 20.90 dB at 400 ns. Center 2.031 and 2.282 dB
+       against 1.988 and 2.296 dB at 600 ns. Every change is below a tenth
+       of the margin at slow (0.062 MHz for bandwidth_min, 0.070 dB for
+       loss, 0.58 dB for rejection).
+   * - The same benches with ``--at step=25p`` at tt, and the center bench
+       at slow
+     - tt: bandwidth 4.814 and 4.969 MHz against 4.821 and 4.963 MHz,
+       rejection 21.13 and 20.97 dB against 21.16 and 21.01 dB, loss 1.903
+       and 2.202 dB against 1.952 and 2.187 dB, each below a tenth of its
+       margin at tt. Slow: loss 1.901 and 2.230 dB against 1.988 and
+       2.296 dB, 0.088 dB and 0.066 dB against a tenth of the margin of
+       0.070 dB.
+   * - The same benches with ``--at step=47p`` at tt, slow and fast, the band
+       bench with ``--at step=43p``, ``75p`` at fast and ``100p`` at tt,
+       slow and fast
+     - band at fast with 100 fF 6.63 MHz (47 ps), 6.60 MHz (43 ps), 6.77 MHz
+       (75 ps) and 6.82 MHz (100 ps) against 7.60 MHz at 50 ps. At 100 ps,
+       4.956 and 5.185 MHz at tt and 3.539 and 3.741 MHz at slow. Center at
+       47 ps: 2.125 and 2.387 dB at tt, 2.108 and 2.322 dB at slow.
+   * - .ci/run on a clean clone at d545f91, which runs ``signoff run
+       signoff/npath_filter_sky130.toml`` whole
+     - bandwidth_min 3.622 MHz (slow, unloaded), bandwidth_max 7.598 MHz
+       (fast, 100 fF), loss 2.296 dB (slow, 100 fF), rejection 19.16 dB
+       (fast, 100 fF). Faults caught: half_capacitance 7.03 to 13.81 MHz
+       (fails at tt and fast), phase_nets_shorted loss 5.86 to 8.16 dB,
+       gate_nets_shorted rejection 4.78 to 4.87 dB, switch_opened
+       rejection 9.17 to 10.06 dB. The spec check took 576 s and the
+       faults 1058 s on 8 cores.
+   * - ``python3 -m npath.compare build/signoff/npath_filter_sky130 --top``
+       after .ci/run at d545f91, gaps of 34.2, 46.2 and 26.6 ps at tt, slow
+       and fast (means of gap_min and gap_max)
+     - top bandwidth -1.0 and -0.8 % from the model at tt, +0.3 and +1.7 %
+       at slow, +0.1 and +12.4 % at fast (unloaded and 100 fF). Loss
+       +0.08 to +0.35 dB above the model, most at fast unloaded (2.170 dB
+       against 1.820 dB).
+   * - ``signoff sim signoff/studies_sky130.toml band --corner fast
+       --schematic``, and core_band at fast on the schematic and on the
+       extracted core with gaps of 40, 25 and 10 ps
+     - top schematic 6.63 and 6.73 MHz. Core schematic 6.52 and 6.65 MHz,
+       extracted core 6.22 to 6.47 MHz over the three gaps.
+   * - A copy of band.sp at fast with 100 fF, run with the fLO tone alone,
+       with the other tones alone, and with every tone at 5 mV
+     - fLO tone alone: gain 0.777 with the run without tones subtracted
+       (0.832 without), against 0.780 that the center bench's H0 and H1
+       predict. Other tones alone: 0.417 mV at fLO against 0.578 mV without
+       tones. Every tone at 5 mV: 0.753, and at 10 mV 0.742.
+   * - The phases bench's waveforms at fast, the gaps taken at 0.7 V and
+       0.5 V
+     - 10.6 to 15.1 ps at 0.7 V and 2.6 to 6.9 ps at 0.5 V, against 24.3 to
+       28.6 ps at vddd/2. No two gates stand above 0.5 V at once.
+   * - One ``signoff sim`` of each fault's copy, built as its [[fault]] entry
+       builds it, before the entry was written, with the band bench's run
+       without tones then measured over 100 ns after 400 ns
+     - half_capacitance at fast: 14.25 and 13.81 MHz (edges +8.15 and
+       -6.09 MHz unloaded), rejection 14.07 and 13.79 dB. phase_nets_shorted
+       at tt: loss 5.86 and 6.88 dB (abs(H1) 0.091 and 0.105).
+       gate_nets_shorted at tt: rejection 4.85 and 4.88 dB, bandwidth 8.30
+       and 8.52 MHz. switch_opened at tt: rejection 9.13 and 9.62 dB. Each
+       extracted MIM unit of the half-capacitance copy is 19.895 um square.
 
 5. Review of the phase generator
 ================================
@@ -500,7 +582,8 @@ listed in the following table.
      - The planted fault joins the second-stage outputs (n2) of two
        neighbouring drivers, and its failing row is confirmed by simulation
        before its entry is written.
-     - Not yet covered (faults:sky130:phase_nets_shorted).
+     - phase_nets_shorted joins n2 of the drivers of lo0 and lo1, and the
+       center bench on the top reads 5.86 and 6.88 dB at tt (section 4).
    * - 21
      - The switch conducts from about vcm plus its threshold (0.6 to 0.8 V),
        and the rising edge at the gate is slower than the falling one, so
@@ -666,8 +749,9 @@ table. The runs behind the figures are named in section 4.
      - low
      - None in this work. The spread comes with the phase generator, and
        the phase channel of the top carries four wires of equal length.
-     - Not yet covered: the worst-phase loss on the top with its own
-       phases (npath_filter_sky130:spec:loss).
+     - The loss row on the top. abs(H1) is 0.0005 to 0.0129 against abs(H0)
+       of 0.77 to 0.80, and the worst loss is 2.30 dB at slow with 100 fF
+       (section 4).
    * - 33
      - The shields stop where the route cells end. Each LO net runs bare
        on met2 for 5.4 um inside switch_core, from the end of its shields
@@ -680,3 +764,107 @@ table. The runs behind the figures are named in section 4.
        cell, and the layout check of the shields will state which lengths
        it holds.
      - Not yet covered (layout_check:sky130:clock_shield).
+
+
+8. Center and band benches on the sky130 top
+============================================
+
+The center and band benches were built on the extracted top, driven from
+power-up by its own phase generator, and the four faults of the
+specification were planted on it. The faults found while the benches were
+cut to their short forms are listed in the following table. The runs behind
+the figures are named in section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The top starts from power-up with its hold capacitors empty, so
+       rfout carries a start transient at fLO (12.6 mV at 20 ns, falling
+       with a time constant of about 70 ns at tt). A run without tones
+       measured over 100 ns after 200 ns read 0.95 mV, and subtracted as
+       leakage it read the tt bandwidth as 4.06 MHz. After 400 ns it read
+       the slow bandwidth with 100 fF as 3.60 MHz against 3.82 MHz.
+     - high
+     - The run without tones settles for 400 ns and is measured over the
+       tone run's own 1 us window, so both runs carry the same transient
+       and it cancels in the subtraction. On the top this gives back the
+       time that finding 17 saved on the core.
+     - band bench on the top, tests/test_measure_band.py (the deck and the
+       plan give both runs one length).
+   * - 35
+     - At slow with 100 fF the center bench's fLO reading rose by 0.9 %
+       from the window at 400 ns to the one at 800 ns, so a 400 ns settle
+       read 2.351 dB of loss against 2.277 dB, more than a tenth of the
+       0.70 dB margin.
+     - medium
+     - The center bench settles for 600 ns.
+     - Long form at slow (1000 ns): 2.031 and 2.282 dB against 1.988 and
+       2.296 dB (section 4).
+   * - 36
+     - A 2 MHz grid in a 500 ns window leaves 4 MHz between the tones on
+       each side. A pole with a constant floor fitted to the first tt run
+       reads the slow bandwidth 3.4 % wide on that grid, against 0.7 %
+       on the 1 MHz grid, and a tenth of the margin of bandwidth_min at slow
+       is 1.7 %.
+     - medium
+     - The top keeps the 1 MHz grid and the 1 us window of the core bench.
+       The short form lies in the 50 ps maximum step and the 400 ns
+       settling.
+     - tests/test_measure_band.py (every bandwidth from 2 to 18 MHz
+       bracketed on the top's plan), long form at slow (section 4).
+   * - 37
+     - The figures depend on the maximum step more than the half-step runs
+       at tt show. At fast with 100 fF the band bench reads 7.60 MHz at
+       50 ps and 6.60 to 6.82 MHz at 43, 47, 75 and 100 ps. The center
+       bench reads 1.95 and 2.19 dB at tt at 50 ps, 1.90 and 2.20 dB at
+       25 ps and 2.12 and 2.39 dB at 47 ps. At slow halving the step moves
+       the unloaded loss by 0.088 dB, more than a tenth of its margin.
+     - medium
+     - None yet. The 50 ps step and the clock edges lie on one 50 ps grid.
+       The band figure that stands out reads wider, toward bandwidth_max.
+       At 47 ps the center bench reads 0.17 to 0.20 dB more loss than at
+       50 ps, and its worst (2.39 dB) still meets the row. A tighter
+       time-step control than ngspice's default is not tried, because CI
+       time would grow.
+     - Not covered. The half-step runs at tt and the steps of 43 to 100 ps
+       (section 4).
+   * - 38
+     - The band bench's 7.60 MHz at fast with 100 fF lies 12.4 % above the
+       model's 6.76 MHz, beyond the 10 % of npath.compare. The top's
+       schematic reads 6.73 MHz there, the fLO tone alone reads a gain of
+       0.777 against 0.780 from the center bench, and with every tone the
+       fLO reading falls to 0.742. The other tones alone leave 0.417 mV at
+       fLO against 0.578 mV without tones, so the run without tones no
+       longer matches what the tone run carries at fLO. The gaps show no
+       overlap at the switch threshold (2.6 ps least at 0.5 V).
+     - medium
+     - The comparison of the top runs outside make test
+       (``make prediction-sky130-top``). Other steps read 6.60 to 6.82 MHz,
+       within 2.4 % of the model (finding 37).
+     - Not covered in CI. Every other corner and load lies within
+       -1.0 to +1.7 % in bandwidth and +0.08 to +0.35 dB in loss of the
+       model (section 4).
+   * - 39
+     - The hold capacitor is ten units, and the array's common-centroid
+       rows need an even count, so half the unit count cannot be drawn.
+     - low
+     - The half_capacitance fault draws every unit 19.895 um square instead
+       of 28.135 um, half its area, in the layout and the generated
+       schematic, with the count kept at 10.
+     - half_capacitance fault, caught at tt and fast (section 4).
+   * - 40
+     - Joining lo0 and lo1 leaves one net, which extraction names after
+       only one of the two labels, so a bench that probes xdut.lo0 or
+       xdut.lo1 on the fault's copy could stop with an ngspice error, and a
+       crash is no catch.
+     - low
+     - The center and band benches keep v(xdut.lo2), which no planted
+       fault touches, for the LO check of their post scripts.
+     - gate_nets_shorted and phase_nets_shorted, caught on the CI run.

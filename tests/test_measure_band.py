@@ -280,15 +280,7 @@ def test_top_spoiled_file_fails_without_figures(tmp_path, name, how):
     response = core_waveforms.one_pole(2.5, 2.2, 20)
     core_waveforms.top_band_runs(tmp_path, {"unloaded": response, "loaded": response})
     path = tmp_path / name
-    if how == "no gate phase":
-        table = np.loadtxt(path)
-        np.savetxt(path, table[:, :4], fmt="% .15e")
-    elif how == "flat gate phase":
-        table = np.loadtxt(path)
-        table[:, 5] = 0.0
-        np.savetxt(path, table, fmt="% .15e")
-    else:
-        core_waveforms.spoil(path, how, column=3)
+    core_waveforms.spoil(path, how, column=3)
     code, _, errors, figures = core_waveforms.run_post("band.py", tmp_path)
     assert code != 0
     assert errors.startswith("error:")

@@ -179,14 +179,7 @@ def test_top_lo_out_of_step_between_quadrature_runs(tmp_path, late, fails):
 def test_top_spoiled_file_fails_without_figures(tmp_path, name, how):
     core_waveforms.top_center_runs(tmp_path, {"unloaded": pair(2.0, 0.01), "loaded": pair(2.2, 0.01)})
     path = tmp_path / name
-    if how == "no gate phase":
-        np.savetxt(path, np.loadtxt(path)[:, :4], fmt="% .15e")
-    elif how == "flat gate phase":
-        table = np.loadtxt(path)
-        table[:, 5] = 0.0
-        np.savetxt(path, table, fmt="% .15e")
-    else:
-        core_waveforms.spoil(path, how, column=1)
+    core_waveforms.spoil(path, how, column=1)
     code, _, errors, figures = core_waveforms.run_post("center.py", tmp_path)
     assert code != 0
     assert errors.startswith("error:")

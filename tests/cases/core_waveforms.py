@@ -166,7 +166,7 @@ def run_post(script, folder):
 # Spoiled inputs
 # ----------------------------------------------------------------------
 def spoil(path, how, column=1):
-    """Remove, empty, cut a line of, or put NaN into one waveform file."""
+    """Remove, empty, cut a line of, put NaN into, or take the gate phase out of one waveform file."""
     lines = path.read_text().splitlines(keepends=True)
     middle = len(lines) // 2
     if how == "missing":
@@ -181,5 +181,11 @@ def spoil(path, how, column=1):
         fields[column] = "NaN"
         lines[middle] = " ".join(fields) + "\n"
         path.write_text("".join(lines))
+    elif how == "no gate phase":
+        np.savetxt(path, np.loadtxt(path)[:, :4], fmt="% .15e")
+    elif how == "flat gate phase":
+        table = np.loadtxt(path)
+        table[:, 5] = 0.0
+        np.savetxt(path, table, fmt="% .15e")
     else:
         raise ValueError(how)

@@ -86,6 +86,22 @@ the phase generator with its drivers, routes and switches extracted as the
 library cells are, and its rows pg_gap_min and pg_gap_max hold the same gap
 limits at tt, slow and fast.
 
+The center and band benches run the extracted top in the same way, from
+power-up and driven by its own phase generator, with rfout unloaded and at
+100 fF. Their rows hold the bandwidth within 3 to 8 MHz, the loss at fLO
+(worst over the tone's phase) within 3 dB and the rejection at fLO + 40 MHz
+above 15 dB at tt, slow and fast. Each deck runs both loads and prints each
+figure once for each load, unloaded first. The four faults of the
+specification are planted by the sign-off command in a copy of the project,
+each from a patch in tests/faults, and each must fail its row.
+
+`make prediction-sky130-top` sets the top's bandwidth and loss beside the
+model after a sign-off run, at the mean of the least and greatest gap that
+the phases bench measured at each corner (`python3 -m npath.compare ...
+--top`). It runs outside `make test`, because the band bench's figure at fast
+with 100 fF lies 12 % above the model (npath_filter design review findings,
+section 8).
+
 signoff/crossings_sky130.toml and signoff/crossings_ihp.toml hold the
 crossings of the corner ranges for switch_core, with the same core rows, and
 on sky130 the gap rows of pg_phases and of the top's phases bench. They are
@@ -93,7 +109,9 @@ run outside CI with
 `signoff sim signoff/crossings_sky130.toml core_center core_band --corner ...`.
 signoff/studies_sky130.toml runs the tone bench on the extracted top outside
 CI, which gives the simulation rate and the swing of a 101 MHz tone at a
-chosen maximum step (`--at step=20p`).
+chosen maximum step (`--at step=20p`). It also holds the center and band
+benches for their long forms (`--at settle=1000n`) and half steps
+(`--at step=25p`).
 
 ## 5. Sizing
 
@@ -215,6 +233,34 @@ The phases bench runs the extracted top from power-up with rfin held at vcm.
 Its rows hold the gaps at the switch gates within 0 to 100 ps at tt, slow
 and fast, and over 20 mismatch samples at fast and at slow, the power from
 vddd within 2 mW and the rise at the gates within 150 ps.
+
+The center and band benches are cut to the lengths given in the following
+table. Every run starts from power-up with the hold capacitors empty, and
+the maximum step is 50 ps.
+
+| bench  | runs for each load                     | settling | window | tones                          |
+|--------|----------------------------------------|----------|--------|--------------------------------|
+| center | 50 mV at fLO, at 0 and at 90 degrees   | 600 ns   | 100 ns | fLO                            |
+| band   | 10 mV tones, and a run without tones   | 400 ns   | 1 us   | fLO, +1 to +11 MHz odd, -2 to -12 MHz even, +40 MHz |
+
+The run without tones is measured over the tone run's own window, so the
+start transient at fLO cancels when its fLO component is subtracted from
+the fLO tone. A 100 ns window after 400 ns read the slow bandwidth with
+100 fF as 3.60 MHz where the matched window reads 3.82 MHz. v(xdut.lo2) is
+kept in every run, and the post scripts fail unless the LO stands at the
+same phase in the runs that they combine.
+
+The top's figures are given in the following table, from the sign-off run
+of .ci/run at d545f91.
+
+| corner | load   | bandwidth (MHz) | loss (dB) | rejection (dB) |
+|--------|--------|-----------------|-----------|----------------|
+| tt     | none   | 4.821           | 1.952     | 21.16          |
+| tt     | 100 fF | 4.963           | 2.187     | 21.01          |
+| slow   | none   | 3.622           | 1.988     | 20.80          |
+| slow   | 100 fF | 3.819           | 2.296     | 20.90          |
+| fast   | none   | 6.604           | 2.170     | 20.35          |
+| fast   | 100 fF | 7.598           | 2.186     | 19.16          |
 
 ## 8. IHP SG13G2
 
