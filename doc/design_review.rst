@@ -95,9 +95,11 @@ The findings of the first review are listed in the following table.
        31.877, 31.732 and 31.843 mV at the three steps (section 4). The
        whole CI run on a clean clone with an empty HOME, on 8 cores, took
        10 min 43 s at 6e11aaf, with the phases bench on the top (43 runs of
-       45 ns) and pg_phases at three corners. It was not timed on 2 cores.
-       The center, band, ripple and quiet benches on the top and the faults
-       are not built yet and are not in that time.
+       45 ns) and pg_phases at three corners. With the center and band
+       benches on the top and the four faults it took 36 min 47 s on 8
+       cores at d545f91, and 105 min 21 s on 2 cores held by taskset at 554cf67,
+       started with no other run of the project. The ripple and quiet
+       benches are not built yet and are not in these times.
    * - 7
      - At a 100 ps maximum step the gap read 62 ps instead of 38 ps.
      - medium
