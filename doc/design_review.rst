@@ -870,3 +870,10 @@ the figures are named in section 4.
      - The center and band benches keep v(xdut.lo2), which no planted
        fault touches, for the LO check of their post scripts.
      - gate_nets_shorted and phase_nets_shorted, caught on the CI run.
+   * - 41
+     - The README gave the fast figures at the 50 ps step as converged, and
+       the pending ripple row omitted that the top fails it at ss, 1.62 V
+       and -40 C.
+     - low
+     - Both texts corrected.
+     - Not covered.

@@ -259,8 +259,13 @@ of .ci/run at d545f91.
 | tt     | 100 fF | 4.963           | 2.187     | 21.01          |
 | slow   | none   | 3.622           | 1.988     | 20.80          |
 | slow   | 100 fF | 3.819           | 2.296     | 20.90          |
-| fast   | none   | 6.604           | 2.170     | 20.35          |
-| fast   | 100 fF | 7.598           | 2.186     | 19.16          |
+| fast   | none   | 6.604           | withdrawn | 20.35          |
+| fast   | 100 fF | 6.60 to 6.82    | 2.186     | 19.16          |
+
+The 50 ps maximum step reads the fast figures high, so the fast bandwidth
+with 100 fF is the range that the band bench read at 43, 47, 75 and 100 ps in
+place of the sign-off run's 7.598 MHz, and the sign-off run's fast unloaded
+loss is withdrawn (npath_filter design review findings, sections 4 and 8).
 
 ## 8. IHP SG13G2
 
