@@ -263,9 +263,9 @@ of .ci/run at d545f91.
 | fast   | 100 fF | 6.60 to 6.82    | 2.186     | 19.16          |
 
 The 50 ps maximum step reads the fast figures high, so the fast bandwidth
-with 100 fF is the range that the band bench read at 43, 47, 75 and 100 ps in
-place of the sign-off run's 7.598 MHz, and the sign-off run's fast unloaded
-loss is withdrawn (npath_filter design review findings, sections 4 and 8).
+with 100 fF is the range that the band bench read at 43, 47, 75 and 100 ps,
+and the sign-off run's fast unloaded loss is withdrawn (npath_filter design
+review findings, sections 4 and 8).
 
 ## 8. IHP SG13G2
 
